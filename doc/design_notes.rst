@@ -1,0 +1,162 @@
+.. ===========================================================================
+.. design_notes.rst     Design failures met, with cause and fix
+.. ===========================================================================
+
+Design notes
+============
+
+Each entry is a failure met while building the receiver, with its cause and
+the fix now in the design. Figures name the run that showed them.
+
+1. Detector gain
+----------------
+
+With 30 kOhm on each side of the detector output, a scratch transient at tt
+gave 0.35 mV at the detector for 14 mV peak of differential drive, half the
+signal budget of the architecture. The loads were raised to 60 kOhm a side,
+which gave 0.68 mV in the same run and follows the square law (1.40 mV at
+20 mV peak).
+
+2. Standard PMOS threshold
+--------------------------
+
+A 1 uA standard PMOS (pfet_01v8, W/L = 10) needs a source-gate voltage of
+1.03 V at tt and 1.16 V at ss and -40 C. With its gate at the 0.45 V output
+common mode, a filter pair built from it left no headroom for its tail at
+1.62 V. Every PMOS whose gate sits at the detector or filter common mode is
+now a low-threshold device (0.48 V at tt, 0.70 V at ss and -40 C for the same
+current).
+
+3. Mirror ratios and device width
+---------------------------------
+
+The first filter had its tails drawn as single wide devices. The kit's binned
+models do not scale current with width, so the stage-one tail carried 0.91 uA
+per side where 1.125 uA was drawn, the gain came out 19.7 dB and the common-
+mode loop had to unbalance its pair by 50 mV to absorb the error. Every mirror
+in the filter is now built from 1 um fingers, and ratios are finger counts.
+The same run then gave 26.1 dB and an output common mode 7 mV from vcm.
+
+4. Tie attenuation
+------------------
+
+A standard NMOS tie of 20 um attenuated the carrier across rf_p and rf_n by
+only 6.7 dB at ss, 1.62 V and -40 C, against the 16 dB that the tie needs to
+keep a carrier out of the trim. A low-threshold device of 64 um gives 17.9 dB
+there. Its off capacitance lies across the two outputs, so the balun's balance
+did not move (balun bench at tt, 20 samples: 0.11 dB and 0.63 deg at worst).
+
+5. Carrier resolution in long transients
+----------------------------------------
+
+A first receive bench forced four breakpoints in every carrier cycle during
+the burst, since an ideal source driving the detector directly sets no
+truncation error and a long maximum step then skips the carrier. On the
+balun, detector and filter at tt, a run with a fixed 10 ps step gave a filter
+output rise of 16.11 mV at the end of a 3 us burst. The breakpoint train gave
+15.35 mV (5% low) with 439,000 iterations, and the plain truncation-error
+control with a 25 ns maximum step gave 16.24 mV (0.8% high) with 191,000. The
+carrier reaches the detector through the balun's coils and capacitors, whose
+truncation error sets the step, so the receive bench now uses the plain
+control.
+
+6. Balun return
+---------------
+
+The 20 pF bypass is about 3.2 ohm at 2.45 GHz, so ret is not a true ground.
+With equal compensated values and the output Cs returned to vss the balun
+missed its balance by 0.6 to 1.0 dB and 4 to 5 deg over the three corners. The
+output Cs now return to ret, and the two output networks were fitted to
+unequal values at all three corners at once.
+
+7. Comparator memory
+--------------------
+
+The first comparator fed a diode-loaded preamplifier into a dynamic latch,
+and showed up to 4.7 mV of hysteresis at tt in slow ramp tests. The input
+pairs give only about 0.8 nA a mV, because they stay linear over plus and
+minus 130 mV, so any charge that depends on the last decision outweighs a
+small input. Three forms failed before the present one:
+
+* A cross-coupled pair on the pairs' drains, equalised while clk was low,
+  still decided 1 for -1.5 mV after a history of +10 mV. The equaliser's
+  charge split by node capacitances that depended on the hold latch's state.
+* The same nodes held at vss and left to integrate decided correctly alone,
+  but in the receiver the winning drain rose until its input device starved.
+  The tail then jumped and kicked the filter output through the gate
+  capacitance, and the decisions followed the previous input.
+* Diode clamps on those nodes kept the tails still, but left the winning
+  level so close to the integration level that both sense gates conducted.
+
+The pairs now work into diode loads that never swing, and copies of their
+currents discharge a latch precharged to vdd, whose nodes see only inverter
+inputs that start every evaluation in the same state. Alone, it decides
+inputs of plus and minus 0.3 and 0.5 mV correctly after a history of the
+other sign, and alternating inputs of plus and minus 1 mV, at tt, slow_cold
+and fast_hot. It draws about 1.0 uA at tt, against 0.6 uA in the budget.
+
+8. Mirror ratios and finger count
+---------------------------------
+
+The bias block's first mirrors scaled by width and finger count, and a 5 um
+PMOS carried 3.3 times a 1 um one, with w=5 nf=5 at 3.9 times. Its ratios are
+now repeated unit devices. The filter's 1 um fingers gave its drawn ratios
+(note 3).
+
+9. Start-up at slow_cold
+------------------------
+
+The reference first took 52.9 us to start at slow_cold, because the PMOS
+cascode gate stayed high while the core was off. A start-up device now pulls
+the cascode gate down, and its followers are low-threshold devices. The
+start-up bench gives 13.5, 20.0 and 9.5 us at tt, slow_cold and fast_hot on
+the real blocks.
+
+10. String current against supply
+---------------------------------
+
+The string current first moved 1.14% from 1.62 to 1.98 V at slow_cold,
+because its mirrors had only about 0.1 V across them. A longer cascode-bias
+diode gives them 0.18 V and the current moves 0.6%.
+
+11. DAC settling
+----------------
+
+Every row change moves all 16 column lines, and the string settles through
+its 600 kOhm foot with a time constant near 0.5 us. A 5 pF MIM capacitor at
+tap 0 settles the lower half within a clock. A jump from code 100 to 200
+still leaves 0.38 mV after 625 ns at slow_cold, and the search's first steps
+of 64 and 32 codes up to 0.21 mV, which is within the trim's margin only
+because those comparisons are far from balance. This stays open.
+
+12. Co-simulation
+-----------------
+
+The ngspice Icarus interface passes at most 32 bits a port, and a 43-bit
+output vector hung the simulation, so a co-simulation top splits it into 11
+and 32 bits in the same order. An input bridge with separate low and high
+thresholds passed an unknown value mid-edge, which the logic counted as a
+second clock edge, so the bridge has one threshold at half the supply. With a
+1 ps time unit, every transient step that ngspice rejected after the logic
+had advanced was reported as a time reversal. The logic now uses a 1 ns unit.
+
+13. Start-up measurement
+------------------------
+
+The comparator's bias current, seen through its meter source, alternated
+between about 51 and 88 nA from one time point to the next after every
+falling clock edge, which is the trapezoidal integrator ringing and not a
+current. The start-up bench judges each current by its mean over one clock
+period.
+
+14. Time step at the comparator
+-------------------------------
+
+With a 25 ns maximum step the comparator in the trim searches decided
+alternating inputs of plus and minus 1 mV wrongly, even with ideal inputs,
+while the same deck with a 5 ns step decided every one correctly. The latch
+integrates its input for a few tens of ns after the clock edge, and ngspice's
+truncation error did not shorten the step there. Every bench that clocks the
+comparator now adds two marker pulses that put breakpoints at 0, 5, 10, 15,
+20, 30, 40 and 50 ns after each rising edge, which decided the same inputs
+correctly with the 25 ns maximum step kept elsewhere.

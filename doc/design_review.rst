@@ -1,0 +1,130 @@
+.. ===========================================================================
+.. design_review.rst     Review findings on the receiver plan
+.. ===========================================================================
+
+Design review
+=============
+
+1. Scope
+--------
+
+The plan was read by reviewers who had no part in it, against the
+specification, and each finding below was shown with a concrete failing case.
+A second reading of the plan added findings K to M. The table gives the fix now
+in the design, the run that covers each finding, and its status at the last
+sign-off run named in the README.
+
+2. Findings
+-----------
+
+The findings and their status are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 16 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - A
+     - With Q = 10 coils the equal-value balun misses the 0.5 dB balance row
+       by itself (0.56 to 0.88 dB over the capacitor corners).
+     - fatal
+     - Loss-compensating shunts at the primary nodes, output Cs returned to
+       ret, both output networks fitted at all three corners.
+     - balun bench, three corners, 20 samples
+     - met on the schematic
+   * - B
+     - Balun loss and an early last clock edge leave the filter output under
+       8 mV at 85 C.
+     - fatal
+     - Loss budgeted at the fitted 4.0 to 4.5 dB, PTAT detector current, the
+       receive bench puts the last edge 2.375 us into the burst.
+     - receive at every corner
+     - see the README's results
+   * - C
+     - A ratiometric DAC step stores the offset as codes, so a supply step
+       after trim moves the threshold.
+     - serious
+     - String fed by a supply-independent, temperature-compensated current.
+     - project case with VDD stepped after trim
+     - string current built; case not built
+   * - D
+     - A DC tie on the detector gates releases charge on opening and passes a
+       carrier during trim.
+     - serious
+     - Tie as an RF shunt across rf_p and rf_n, both ends at ret; 17.9 dB at
+       ss, 1.62 V and -40 C; the search repeats until two codes agree.
+     - receive prints the idle level before and after TRIM_DONE; project case
+       trimming under a carrier
+     - shunt built; carrier case not built
+   * - E
+     - Subthreshold comparator pairs are linear to about 54 mV at -40 C, so
+       the four added codes change weight at large offsets.
+     - serious
+     - Strong-inversion degenerated pairs with equal tails.
+     - trim at slow_cold; project case with ATEST forced 100 mV from idle
+     - pairs built; case not built
+   * - F
+     - The first filter stage's noise line is full before flicker noise.
+     - serious
+     - Large first-stage inputs (210 um2), detector devices of 10 um2, no
+       gate-bias resistors.
+     - noise at 85 C
+     - open, see the pending list
+   * - G
+     - A power-up wait sized by the start-up row leaves the bias short of the
+       trim's precision.
+     - serious
+     - 512-cycle wait after reset, repeated search, benches trim on TEST.
+     - project case, power-up trim at slow_cold against the TEST trim
+     - wait built; case not built
+   * - H
+     - Detector sources on current sinks pin the mean current, so the
+       envelope decays within a burst.
+     - serious
+     - Sources returned through 20 kOhm, gates at the bias through the coil
+       secondaries.
+     - receive reads the filter output at the end of the burst
+     - built
+   * - I
+     - A receive deck with a 20 ps step everywhere needs millions of points.
+     - serious
+     - Explicit maximum step, breakpoints at carrier rate during the burst
+       only, trim from TEST, searches in one held simulator session.
+     - bench times in the README
+     - built
+   * - J
+     - The balun had no mid or open port and the test multiplexer no supply.
+     - minor
+     - Ports added.
+     - netlist reading
+     - closed
+   * - K
+     - A part trimmed at 27 C and cooled to -40 C keeps a threshold that has
+       moved with the DAC step and the offset's temperature coefficient.
+     - serious
+     - Not fixed yet. A periodic retrim from a slow timer is the candidate.
+     - project case, trim at 27 C with a 3 sigma offset, then silence and
+       burst at -40 C and 85 C without a new trim
+     - open, see the pending list
+   * - L
+     - Subthreshold filter transconductors cannot carry a 3 sigma offset at
+       the filter output without losing gain or clipping.
+     - serious
+     - Not fixed yet. Filter transconductors linear over plus and minus
+       130 mV at slow_cold within the noise budget.
+     - burst and one-zero cases with a 3 sigma offset injected at the
+       detector output
+     - open, see the pending list
+   * - M
+     - The trim budget has no noise term, and single comparisons with the
+       filter's noise can latch a threshold 1 mV off.
+     - serious
+     - Not fixed yet. Average searches or comparisons, and run the trim with
+       noise in the model.
+     - model trim with noise, then pattern recovery on its threshold
+     - open, see the pending list
