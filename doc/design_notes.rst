@@ -160,3 +160,13 @@ truncation error did not shorten the step there. Every bench that clocks the
 comparator now adds two marker pulses that put breakpoints at 0, 5, 10, 15,
 20, 30, 40 and 50 ns after each rising edge, which decided the same inputs
 correctly with the 25 ns maximum step kept elsewhere.
+
+15. Relative tolerance
+----------------------
+
+With reltol at 1e-4 the receive bench had not finished after 40 minutes at
+tt. A profile of its first 63 us took 65,600 time points, against 10,000
+with the default 1e-3, because every switching event of the sequencer and
+the comparator drew out the string's settling in many small steps. The
+benches use the default tolerance, at which the comparator decisions above
+and the carrier's rectification (note 5) were checked.
