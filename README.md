@@ -60,10 +60,42 @@ The project needs these tools, which the machine provides:
 | `doc/` | Design review, design notes and the results writer |
 | `tests/` | Tests of the project's own measurements |
 
-## 4. Bench times
+## 4. Interface
 
-One run of each bench at tt, as `make bench BENCH=NAME`, took the CPU times
-below on this project's machine.
+The analog top level `lufbal` in `cells/lufbal.spice` joins the blocks below,
+and the sequencer `rtl/lufbal_sequencer.sv` sits beside it in every
+testbench, co-simulated through `benches/sequencer.inc`. The ports of the
+whole IP are listed in the following table.
 
-| Bench | Time at tt |
-|---|---|
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| RF_IN | input | 2.45 GHz on-off-keyed carrier from a 50 ohm source |
+| CLK | input | 1.6 MHz comparator and sequencer clock |
+| RST_N | input | Asynchronous reset, active low; a trim follows 512 cycles after release |
+| TEST | input | Holds the tie, routes the filter output to ATEST_P and ATEST_N, and starts a trim 16 cycles after it falls |
+| DOUT | output | Comparator decision, registered on the falling clock edge |
+| TRIM_DONE | output | High once the trimmed code is latched |
+| TRIM_CODE[7:0] | output | Latched threshold code |
+| ATEST_P, ATEST_N | analog output | Filter output in test mode |
+
+The blocks are listed in the next table with their currents at tt and 27 C,
+taken from the start-up bench's meters and the block runs named in the
+design notes.
+
+| Block | File | Function | Current |
+|---|---|---|---|
+| coils | `cells/coils.spice` | Coupled-coil model, Ls 3.41 nH, k 0.302, Q 10, off the core | 0 |
+| balun | `cells/balun.spice` | MIM capacitors, loss-compensating shunts, 250 ohm terminations, ret bypass | 0 |
+| detector | `cells/detector.spice` | Cross-coupled pair, replica pair, loads, gate bias, RF-shunt tie | 1.75 uA |
+| filter | `cells/filter.spice` | Two gm-C stages with common-mode feedback, 26 dB, 146 kHz | 5.2 uA |
+| comparator | `cells/comparator.spice` | Two degenerated pairs, precharged latch, output register | 1.0 uA |
+| dac | `cells/dac.spice` | Folded 256-unit high_po string, 272 switches, half step | 0.5 uA |
+| bias | `cells/bias.spice` | Beta multiplier, start-up, PTAT and compensated currents | 0.6 uA |
+| testmux | `cells/testmux.spice` | Transmission gates to the test pins | 0 |
+
+The sequencer's own current is not in the supply-current figure, which is
+taken from the transistors alone.
+
+## 5. Bench times
+
