@@ -198,9 +198,12 @@ def main():
     session.command(f"source {path}")
     searches = Searches(session, vdd)
     try:
-        # Both runs must draw the same mismatch sample, which the idle level shows.
+        # Both runs must draw the same mismatch sample, which the idle level
+        # shows. The clocked comparator's kickback moves the trim run's mean
+        # by up to about 0.6 mV from the operating point, while another draw
+        # moves it by tens of mV.
         idle = searches.idle()
-        if abs(idle - idle_tied) > 0.2e-3:
+        if abs(idle - idle_tied) > 2e-3:
             raise trimsearch.SearchError(f"idle {idle * 1e3:.3f} mV in the searches against {idle_tied * 1e3:.3f} mV in the trim run")
         search(searches, trimmed, idle)
     finally:

@@ -67,7 +67,7 @@ def toggle_code(decide, start, steps=24):
     raise SearchError(f"no toggle within {steps} codes of {start}")
 
 
-def threshold_offset(decide, low_mv=-16.0, high_mv=16.0, resolution_mv=0.02):
+def threshold_offset(decide, low_mv=-32.0, high_mv=32.0, resolution_mv=0.05):
     """Offset, in mV, that brings the idle level up to the threshold.
 
     decide(offset_mv) gives 0 below the threshold and 1 above it.

@@ -170,3 +170,14 @@ with the default 1e-3, because every switching event of the sequencer and
 the comparator drew out the string's settling in many small steps. The
 benches use the default tolerance, at which the comparator decisions above
 and the carrier's rectification (note 5) were checked.
+
+16. Truncation tolerance with co-simulation
+-------------------------------------------
+
+Even at the default reltol the receive bench needed about 20 time points a
+carrier cycle during the burst, against 8 in a run of the balun, detector and
+filter alone, and a 0.2 us slice of the burst took 10,000 points. ngspice
+lowers trtol from 7 to 1 for the whole circuit whenever it holds an XSPICE
+device, and the co-simulated sequencer is one. The sign-off configuration
+sets the variable xtrtol to 7, which keeps the default that the comparator
+and carrier checks above were made with.
