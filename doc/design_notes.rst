@@ -181,3 +181,14 @@ lowers trtol from 7 to 1 for the whole circuit whenever it holds an XSPICE
 device, and the co-simulated sequencer is one. The sign-off configuration
 sets the variable xtrtol to 7, which keeps the default that the comparator
 and carrier checks above were made with.
+
+17. Direction of the half step
+------------------------------
+
+The first DAC moved ref_n half a step down during the search, as planned.
+The trim bench at tt then latched code 131 for an idle level of 0 mV, so the
+threshold sat 3 mV above idle. The search keeps the highest code under the
+idle level, and a threshold raised by half a step during the search leaves
+the result half a step low on average. The unit above tap 128 is now split,
+and ref_n moves up to tap 128.5 while trim is high; the same bench then gave
+code 132 and a threshold 3.99 mV above idle.

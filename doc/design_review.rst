@@ -128,3 +128,12 @@ The findings and their status are listed in the table below.
        noise in the model.
      - model trim with noise, then pattern recovery on its threshold
      - open, see the pending list
+   * - N
+     - The plan moves ref_n down by half a step during the search. The
+       search keeps the highest code whose threshold lies under the idle
+       level, so that centres the trimmed threshold on idle plus 3 mV, not
+       4 mV.
+     - serious
+     - ref_n moves up by half a step (tap 128.5) while trim is high.
+     - trim at every corner
+     - fixed; the trim rows are open for other reasons, see the pending list

@@ -23,10 +23,40 @@ The table below is the specification table of the last sign-off run. It is
 written by `doc/results.py` from that run and is not edited by hand.
 
 <!-- results: written by doc/results.py from the last signoff run -->
+
+From `signoff run signoff/lufbal.toml` on 2026-12-25 08:48 UTC, at commit 9ca40f3, verdict OPEN. Every figure comes from the schematic, since no block is drawn yet; the noise figure is a `.noise` estimate.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Trim, then silence decides 0 and a 3 us burst at -32 dBm decides 1 (schematic, typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Trim, then silence decides 0 and a 3 us burst at -32 dBm decides 1 (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Filter output rise over a 3 us burst at -32 dBm (schematic) | at least 8 | 13.858 | mV | slow_cold | 13.858 | 15.986 | met on the schematic |
+| Total supply current, receiving, from a transient (transistors) | at most 11 | 9.1821 | uA | tt | 9.1821 | 9.1821 | met on the schematic |
+| Balun amplitude imbalance at 2.45 GHz, detector load, capacitor mismatch | at most 0.5 | 0.14079 | dB | slow_cold sample 9 | 0.00018227 | 0.14079 | met on the schematic |
+| Balun phase imbalance from 180 deg at 2.45 GHz, detector load, capacitor mismatch | at most 5 | 0.78357 | deg | fast_hot sample 1 | 0.0095272 | 0.78357 | met on the schematic |
+| Input S11 at 2.45 GHz, 50 ohm source (extracted core once drawn) | at most -8 | -14.415 | dB | fast_hot | -21.202 | -14.415 | met on the schematic |
+| Input S11 at 2.45 GHz, stretch goal | at most -12 | -14.415 | dB | fast_hot | -21.202 | -14.415 | met on the schematic (stretch) |
+| Magnitude of trimmed threshold less idle level less 4 mV, at the comparator input (schematic) | at most 1.5 |  | mV |  |  |  | not measured |
+| Magnitude of sequencer code less swept best code | at most 1 |  | steps |  |  |  | not measured |
+| Noise at the comparator input, 1 kHz to 10 MHz, 85 C (.noise estimate) | at most 0.5 | 1.2485 | mV | fast_hot temp=85 | 1.1235 | 1.2485 | missed on the schematic |
+| Least phase margin over every feedback loop in the receiver | at least 45 | 57.39 | deg | fast_hot | 57.39 | 60.78 | met on the schematic |
+| Supply ramp to every bias current within 10% of its final value | at most 50 | 19.975 | us | slow_cold | 9.5 | 19.975 | met on the schematic |
+| 12-bit patterns recovered of 1000 at -32 dBm (model, this corner's block parameters) | at least 99 |  | % |  |  |  | not measured |
+| Least input power with 99% of patterns recovered (model), stretch goal | at most -35 |  | dBm |  |  |  | not measured (stretch) |
+| Model detector output at -32 dBm against transistors, magnitude | at most 15 |  | % |  |  |  | not measured |
+| Self-checking sequencer bench failures against its reference model (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
 <!-- end of results -->
 
-Rows that are not met, and parts of the specification not built yet, are
-listed with their reasons in `signoff/pending`.
+That run was `.ci/run` in a clean clone. The two trim rows show no figure
+because six of their 60 runs, samples 13 and 20 at each corner, stopped
+without one; the 54 measured samples reach 4.0 mV and 2 steps at worst. Rows
+that are not met, and parts of the specification not built yet, are listed
+with their reasons in `signoff/pending`.
 
 ## 2. Use
 
@@ -80,8 +110,8 @@ whole IP are listed in the following table.
 | ATEST_P, ATEST_N | analog output | Filter output in test mode |
 
 The blocks are listed in the next table with their currents at tt and 27 C,
-taken from the start-up bench's meters and the block runs named in the
-design notes.
+estimated from single-block runs with ideal bias. The current bench gives
+9.18 uA for the whole receiver.
 
 | Block | File | Function | Current |
 |---|---|---|---|
@@ -99,3 +129,20 @@ taken from the transistors alone.
 
 ## 5. Bench times
 
+The times below are the wall times of each bench's run at tt in the sign-off
+run of the results table, on this project's 8-core machine with eight runs
+in parallel, so each is close to its CPU time.
+
+| Bench | Form | Time at tt |
+|---|---|---|
+| `receive` | deck with the co-simulated sequencer | 1058 s |
+| `trim` | command, one sample | 171 s |
+| `startup` | deck | 163 s |
+| `current` | deck with the co-simulated sequencer | 149 s |
+| `stability` | command, three loops | 17 s |
+| `noise` | deck, `.noise` | 3 s |
+| `balun` | deck, AC, one sample | about 1 s |
+| `match` | deck, AC | about 1 s |
+
+The whole `signoff run` took 27 minutes here, and 31 minutes in the run of the results table,, most of it the 60 trim samples and
+the three receive runs.
