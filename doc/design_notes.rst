@@ -192,3 +192,17 @@ idle level, and a threshold raised by half a step during the search leaves
 the result half a step low on average. The unit above tap 128 is now split,
 and ref_n moves up to tap 128.5 while trim is high; the same bench then gave
 code 132 and a threshold 3.99 mV above idle.
+
+18. Trim bench searches
+-----------------------
+
+The first searches ran the trim and every forced decision as successive
+transients in one ngspice session, but d_cosim did not restart its logic for
+a second transient and left every select line undefined, so the trim now
+runs in its own ngspice process and the searches in a held session. The two
+check that they drew the same mismatch sample by the idle level with the tie
+on. A 0.2 mV bound on that check stopped 19 of 60 runs in the first full
+sign-off run, because the clocked comparator's kickback moves the trim run's
+mean by up to about 0.6 mV from the searches' operating point, while another
+draw moves it by tens of mV. The bound is now 2 mV, and the offset searches
+span plus and minus 32 mV at 0.05 mV.
