@@ -3,6 +3,8 @@ Lufbal balun balance at 2.45 GHz
 * balun.sp     Balun output balance with the detector load
 * ============================================================================
 
+.include ../cells/lufbal.spice
+
 * ----------------------------------------------------------------------------
 * Source and supplies
 * ----------------------------------------------------------------------------
@@ -15,16 +17,14 @@ vtie     tie    0      0
 * ----------------------------------------------------------------------------
 * Balun and load
 * ----------------------------------------------------------------------------
-xcoils   rf mid open rf_p rf_n ret                      coils
-xbalun   rf mid open rf_p rf_n ret 0                    balun
-xdet     rf_p rf_n ret det_p det_n tie ibias vdd 0      detector
+xrf      rf det_p det_n tie ibias vdd 0                 lufbal_rf
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 .control
 ac lin 1 2.45g 2.45g
-let ratio = v(rf_p)/v(rf_n)
+let ratio = v(xrf.rf_p)/v(xrf.rf_n)
 let amplitude_imbalance_db = abs(db(ratio))
 let phase_imbalance_deg = 180 - abs(cph(ratio))*180/pi
 echo "amplitude_imbalance_db = $&amplitude_imbalance_db"

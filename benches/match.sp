@@ -3,6 +3,8 @@ Lufbal balun input match at 2.45 GHz
 * match.sp     Input reflection and balun loss into the detector
 * ============================================================================
 
+.include ../cells/lufbal.spice
+
 * ----------------------------------------------------------------------------
 * Source and supplies
 * ----------------------------------------------------------------------------
@@ -15,9 +17,7 @@ vtie     tie    0      0
 * ----------------------------------------------------------------------------
 * Balun and load
 * ----------------------------------------------------------------------------
-xcoils   rf mid open rf_p rf_n ret                      coils
-xbalun   rf mid open rf_p rf_n ret 0                    balun
-xdet     rf_p rf_n ret det_p det_n tie ibias vdd 0      detector
+xrf      rf det_p det_n tie ibias vdd 0                 lufbal_rf
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -29,7 +29,7 @@ ac lin 1 2.45g 2.45g
 let zin = 50*v(rf)/(v(source) - v(rf))
 let s11_db = db((zin - 50)/(zin + 50))
 let available = 1/(8*50)
-let delivered = mag(v(rf_p) - v(rf_n))^2/(2*500)
+let delivered = mag(v(xrf.rf_p) - v(xrf.rf_n))^2/(2*500)
 let loss_db = 10*log10(available/delivered)
 echo "s11_db = $&s11_db"
 echo "loss_db = $&loss_db"

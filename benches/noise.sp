@@ -4,6 +4,7 @@ Lufbal noise testbench
 * ============================================================================
 * Small-signal estimate with the comparator held in reset, since ngspice has
 * no periodic noise analysis. The 50 ohm source's own noise is included.
+* Every device's share goes to shares.txt for noiseshare.py.
 
 .include ../cells/lufbal.spice
 
@@ -32,9 +33,10 @@ catest_n atest_n 0     5p
 cdout    dout   0      5f
 
 .control
-noise v(xdut.out_p, xdut.out_n) vsource dec 40 1k 10meg
+noise v(xdut.out_p, xdut.out_n) vsource dec 40 1k 10meg 1
 setplot noise2
 let rms_mv = onoise_total * 1e3
 print rms_mv
+print all > shares.txt
 .endc
 .end

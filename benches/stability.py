@@ -20,7 +20,7 @@ LOOPS = {
     "cmfb_stage2": ("filter", "cmfb2", [("xmn2a", 1), ("xmn2b", 1)]),
     "reference":   ("bias", "pgate", [("xmp11", 1), ("xmp12", 1)]),
 }
-PATHS = {"filter": "xdut.xflt", "bias": "xdut.xbias"}
+PATHS = {"filter": "xdut.xchannel.xflt", "bias": "xdut.xbias"}
 
 FIXTURE = """
 .include {top}

@@ -3,6 +3,8 @@ Lufbal start-up testbench
 * startup.sp     Bias start-up from a supply ramp
 * ============================================================================
 
+.include ../cells/lufbal.spice
+
 * ============================================================================
 * Timing
 * ============================================================================
@@ -57,41 +59,14 @@ vcol15   col15  0      0
 * ============================================================================
 * Receiver
 * ============================================================================
-* The blocks are placed one by one, as in the top level, so that a meter can
-* sit in each bias output.
-
-* ----------------------------------------------------------------------------
-* Balun
-* ----------------------------------------------------------------------------
-xcoils   rf_in mid open rf_p rf_n vbias_det coils
-xbalun   rf_in mid open rf_p rf_n vbias_det vss balun
-
-* ----------------------------------------------------------------------------
-* Signal path
-* ----------------------------------------------------------------------------
-xdet     rf_p rf_n vbias_det det_p det_n tie ibias_det vdd vss detector
-xflt     det_p det_n out_p out_n vcm ibias_flt vdd vss filter
-xcmp     out_p out_n ref_p ref_n clk dout ibias_cmp vdd vss comparator
-
-* ----------------------------------------------------------------------------
-* Threshold
-* ----------------------------------------------------------------------------
-xdac     row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
-+        col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
-+        trim istring ref_p ref_n vcm vdd vss dac
-
-* ----------------------------------------------------------------------------
-* Bias and test
-* ----------------------------------------------------------------------------
+* The top level's bias block and three parts, with a meter in each bias line.
 xbias    bias_det bias_flt bias_cmp bias_string vdd vss bias
-xmux     out_p out_n test atest_p atest_n vdd vss testmux
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cw_ref_p ref_p vss 15f   $ estimate, DAC to comparator
-cw_ref_n ref_n vss 15f   $ estimate
-cw_vcm   vcm   vss 30f   $ estimate, DAC mid tap to both filter stages
+xrf      rf_in det_p det_n tie ibias_det vdd vss lufbal_rf
+xchannel det_p det_n out_p out_n vcm test atest_p atest_n ibias_flt vdd vss lufbal_channel
+xdecide  out_p out_n clk dout trim
++        row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
++        col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
++        vcm ibias_cmp istring vdd vss lufbal_decide
 
 * ----------------------------------------------------------------------------
 * Pins and meters

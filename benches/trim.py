@@ -18,11 +18,12 @@ PERIOD = 625e-9
 # ============================================================================
 # Fixture
 # ============================================================================
-# The blocks are wired as in the top level, with series sources at the
+# The top level's bias block and three parts, with series sources at the
 # comparator inputs that inject an offset for the threshold search. They sit
 # at 0 V during the trim itself. The marker pulses put breakpoints through the
 # comparator's integration after every rising clock edge.
 BLOCKS = """
+.include {top}
 .param period = {period}
 vsupply  vdd      0        {{vdd}}
 vclock   clk      0        pulse(0 {{vdd}} 0 1n 1n {{period/2 - 1n}} {{period}})
@@ -32,19 +33,12 @@ vmarkwide markwide 0       pulse(0 1 20n 10n 10n 10n {{period}})
 rmarkwide markwide 0       1meg
 rsource  rf_in    0        50
 
-xcoils   rf_in mid open rf_p rf_n vbias_det coils
-xbalun   rf_in mid open rf_p rf_n vbias_det 0 balun
-xdet     rf_p rf_n vbias_det det_p det_n tie ibias_det vdd 0 detector
-xflt     det_p det_n out_p out_n vcm ibias_flt vdd 0 filter
+xbias    ibias_det ibias_flt ibias_cmp istring vdd 0 bias
+xrf      rf_in det_p det_n tie ibias_det vdd 0 lufbal_rf
+xchannel det_p det_n out_p out_n vcm test atest_p atest_n ibias_flt vdd 0 lufbal_channel
 vinjectp compare_p out_p   dc 0
 vinjectn compare_n out_n   dc 0
-xcmp     compare_p compare_n ref_p ref_n clk dout ibias_cmp vdd 0 comparator
-xdac     {rows} {columns} trim istring ref_p ref_n vcm vdd 0 dac
-xbias    ibias_det ibias_flt ibias_cmp istring vdd 0 bias
-xmux     out_p out_n test atest_p atest_n vdd 0 testmux
-cw_ref_p ref_p 0 15f
-cw_ref_n ref_n 0 15f
-cw_vcm   vcm   0 30f
+xdecide  compare_p compare_n clk dout trim {rows} {columns} vcm ibias_cmp istring vdd 0 lufbal_decide
 catest_p atest_p 0 5p
 catest_n atest_n 0 5p
 """
@@ -87,7 +81,7 @@ def deck(header, netlist, fixture):
 
 
 def blocks():
-    return BLOCKS.format(period=PERIOD, rows=" ".join(ROWS), columns=" ".join(COLUMNS))
+    return BLOCKS.format(top=ROOT / "cells/lufbal.spice", period=PERIOD, rows=" ".join(ROWS), columns=" ".join(COLUMNS))
 
 
 def sequenced(folder, vdd):
