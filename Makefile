@@ -7,7 +7,7 @@ CONFIG   := signoff/lufbal.toml
 CORNER   ?= tt
 JOBS     ?= 2
 
-.PHONY: all setup rtl receive bench test signoff clean
+.PHONY: all setup rtl layout layout-figures receive bench test signoff clean
 
 all: rtl
 
@@ -31,15 +31,29 @@ build/lufbal_sequencer.vvp: rtl/lufbal_sequencer.sv build/.setup
 rtl: build/lufbal_sequencer.vvp
 
 # ============================================================================
+# Layout
+# ============================================================================
+LAYOUT_CELLS := balun dac detector
+
+build/gds/%.gds: layout/%.py layout/kit.py cells/%.spice | build/.setup
+	$(PYTHON) layout/$*.py $@
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# KLayout's Python renders the datasheet figures
+layout-figures: layout
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_CELLS)
+
+# ============================================================================
 # Benches
 # ============================================================================
-receive: rtl
+receive: rtl layout
 	signoff sim $(CONFIG) receive --corner $(CORNER) -j $(JOBS)
 
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # ============================================================================
@@ -50,3 +64,17 @@ test: rtl
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Crossings and cases
+# ============================================================================
+# The project cases run in CI from signoff/cases.toml, and the crossings run
+# here. A missed row still writes the table, and the target then fails with
+# the run's status.
+CROSSINGS := signoff/crossings/crossings.toml
+
+.PHONY: crossings
+
+crossings: layout
+	signoff run $(CROSSINGS) -j $(JOBS); status=$$?; \
+	$(PYTHON) doc/crossings.py $(CROSSINGS) build/signoff/crossings doc/crossings.rst && exit $$status

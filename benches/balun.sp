@@ -11,7 +11,7 @@ Lufbal balun balance at 2.45 GHz
 vsource  source 0      dc 0 ac 1
 rsource  source rf     50
 vsupply  vdd    0      {vdd}
-ibias    vdd    ibias  dc 0.25u
+ibias    vdd    ibias  dc 0.3u
 vtie     tie    0      0
 
 * ----------------------------------------------------------------------------

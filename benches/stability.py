@@ -16,8 +16,7 @@ import loopgain
 # Each loop is broken at the gate line that closes it, with the driving
 # diode on one side and the mirrored gates on the other.
 LOOPS = {
-    "cmfb_stage1": ("filter", "cmfb1", [("xmn1a", 1), ("xmn1b", 1)]),
-    "cmfb_stage2": ("filter", "cmfb2", [("xmn2a", 1), ("xmn2b", 1)]),
+    "cmfb_stage2": ("filter", "cmfb2", [("xmn2", 1)]),
     "reference":   ("bias", "pgate", [("xmp11", 1), ("xmp12", 1)]),
 }
 PATHS = {"filter": "xdut.xchannel.xflt", "bias": "xdut.xbias"}

@@ -106,7 +106,7 @@ let step   = time[1] - time[0]
 let cycle  = 25                $ steps a clock period
 let window = 400               $ steps in 10 us
 let nominal = vector(4)
-let nominal[0] = 0.25u
+let nominal[0] = 0.3u
 let nominal[1] = 0.5u
 let nominal[2] = 0.1u
 let nominal[3] = 0.5u

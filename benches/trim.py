@@ -2,6 +2,7 @@
 # trim.py     Trim code and threshold against a swept best code
 # ============================================================================
 
+import argparse
 import os
 import pathlib
 import re
@@ -20,13 +21,15 @@ PERIOD = 625e-9
 # ============================================================================
 # The top level's bias block and three parts, with series sources at the
 # comparator inputs that inject an offset for the threshold search. They sit
-# at 0 V during the trim itself. The marker pulses put breakpoints through the
-# comparator's integration after every rising clock edge.
+# at 0 V during the trim itself. The sources at the filter input hold a
+# detector offset for the project cases, and sit at 0 V otherwise. The marker
+# pulses put breakpoints through the comparator's integration after every
+# rising clock edge.
 BLOCKS = """
 .include {top}
 .param period = {period}
-vsupply  vdd      0        {{vdd}}
-vclock   clk      0        pulse(0 {{vdd}} 0 1n 1n {{period/2 - 1n}} {{period}})
+vsupply  vdd      0        {supply}
+vclock   clk      0        pulse(0 {{vdd}} {clock_start} 1n 1n {{period/2 - 1n}} {{period}})
 vmarkfine markfine 0       pulse(0 1 0 5n 5n 5n {{period}})
 rmarkfine markfine 0       1meg
 vmarkwide markwide 0       pulse(0 1 20n 10n 10n 10n {{period}})
@@ -35,7 +38,9 @@ rsource  rf_in    0        50
 
 xbias    ibias_det ibias_flt ibias_cmp istring vdd 0 bias
 xrf      rf_in det_p det_n tie ibias_det vdd 0 lufbal_rf
-xchannel det_p det_n out_p out_n vcm test atest_p atest_n ibias_flt vdd 0 lufbal_channel
+vfilterp filter_p det_p    dc {filter_offset_half}
+vfiltern filter_n det_n    dc {filter_offset_low}
+xchannel filter_p filter_n out_p out_n vcm test atest_p atest_n ibias_flt vdd 0 lufbal_channel
 vinjectp compare_p out_p   dc 0
 vinjectn compare_n out_n   dc 0
 xdecide  compare_p compare_n clk dout trim {rows} {columns} vcm ibias_cmp istring vdd 0 lufbal_decide
@@ -44,10 +49,24 @@ catest_n atest_n 0 5p
 """
 
 # The trim runs in its own ngspice process, because d_cosim does not restart
-# its simulation for a second transient in one session.
+# its simulation for a second transient in one session. A TEST trim releases
+# reset at 1 us and TEST at 2 us. A power-up trim ramps the supply with reset
+# tied to it and TEST low, so the sequencer's own power-up wait runs. Its
+# clock starts once the ramp is over, as from a clock source on the same
+# supply.
+TEST_TRIM = """
+vreset   rst_n    0        pwl(0 0 1u 0 1.002u {vdd})
+vtest    test     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
+"""
+POWER_UP_TRIM = """
+vreset   rst_n    vdd      0
+vtest    test     0        0
+"""
+RAMP = "pwl(0 0 10u {vdd})"
+RAMP_TIME = 10e-6
+
 SEQUENCED = """
-vreset   rst_n    0        pwl(0 0 1u 0 1.002u {{vdd}})
-vtest    test     0        pwl(0 {{vdd}} 2u {{vdd}} 2.002u 0)
+{controls}
 xsequencer clk rst_n test dout tie trim done code7 code6 code5 code4 code3 code2 code1 code0
 + {columns_down}
 + {rows_down}
@@ -56,7 +75,7 @@ xsequencer clk rst_n test dout tie trim done code7 code6 code5 code4 code3 code2
 stop when v(done) > {done_level}
 tran 5n {stop} 0 25n
 let difference = v(out_p) - v(out_n)
-meas tran idle_tied avg difference from=1.2u to=1.9u
+meas tran idle_tied avg difference from={idle_from} to={idle_to}
 let last = length(time) - 1
 let done_level = v(done)[last]
 print done_level
@@ -80,11 +99,13 @@ def deck(header, netlist, fixture):
     return "\n".join(["* trim search", header, netlist, fixture, ".end"])
 
 
-def blocks():
-    return BLOCKS.format(top=ROOT / "cells/lufbal.spice", period=PERIOD, rows=" ".join(ROWS), columns=" ".join(COLUMNS))
+def blocks(filter_offset_mv=0.0, supply="{vdd}", clock_start=0):
+    return BLOCKS.format(top=ROOT / "cells/lufbal.spice", period=PERIOD, rows=" ".join(ROWS), columns=" ".join(COLUMNS),
+                         supply=supply, clock_start=clock_start, filter_offset_half=filter_offset_mv * 0.5e-3,
+                         filter_offset_low=-filter_offset_mv * 0.5e-3)
 
 
-def sequenced(folder, vdd):
+def sequenced(folder, vdd, filter_offset_mv=0.0, power_up=False):
     # ngspice lowers the case of sim_args, so the module is reached by a link.
     link = folder / "sequencer.vvp"
     link.unlink(missing_ok=True)
@@ -93,14 +114,19 @@ def sequenced(folder, vdd):
     sequencer = re.sub(r'"\$ROOT/build/lufbal_sequencer.vvp"', '"./sequencer.vvp"', sequencer)
     # The bits are read as TRIM_DONE ends its edge, on which they move too.
     bits = "\n".join(f"let bit{bit} = v(code{bit})[last]\nprint bit{bit}" for bit in range(8))
-    return sequencer + blocks() + SEQUENCED.format(
-        columns_down=" ".join(reversed(COLUMNS)), rows_down=" ".join(reversed(ROWS)),
-        stop=96 * PERIOD, done_level=0.95 * vdd, bits=bits)
+    if power_up:
+        # The idle level is read over the wait, after the 10 us ramp.
+        controls, supply, start, stop, idle = POWER_UP_TRIM, RAMP.format(vdd=vdd), RAMP_TIME, 640 * PERIOD, ("250u", "300u")
+    else:
+        controls, supply, start, stop, idle = TEST_TRIM.format(vdd="{vdd}"), "{vdd}", 0, 96 * PERIOD, ("1.2u", "1.9u")
+    return sequencer + blocks(filter_offset_mv, supply, start) + SEQUENCED.format(
+        controls=controls, columns_down=" ".join(reversed(COLUMNS)), rows_down=" ".join(reversed(ROWS)),
+        stop=stop, done_level=0.95 * vdd, bits=bits, idle_from=idle[0], idle_to=idle[1])
 
 
-def forced():
+def forced(filter_offset_mv=0.0):
     selects = "\n".join(f"vselect{name} {name} 0 dc 0" for name in ROWS + COLUMNS)
-    return blocks() + FORCED.format(selects=selects)
+    return blocks(filter_offset_mv) + FORCED.format(selects=selects)
 
 
 def values(text):
@@ -114,11 +140,12 @@ def values(text):
 # Runs
 # ============================================================================
 
-def trim(folder, header, netlist, vdd):
-    """Trim from a falling TEST in a batch run: (latched code, idle level with the tie on, in V)."""
-    path = folder / "trim_run.sp"
-    path.write_text(deck(header, netlist, sequenced(folder, vdd)))
-    log = folder / "trim_run.log"
+def trim(folder, header, netlist, vdd, filter_offset_mv=0.0, power_up=False):
+    """Trim in a batch run: (latched code, idle level with the tie on, in V)."""
+    name = "power_up_run" if power_up else "trim_run"
+    path = folder / f"{name}.sp"
+    path.write_text(deck(header, netlist, sequenced(folder, vdd, filter_offset_mv, power_up)))
+    log = folder / f"{name}.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
     text = log.read_text(errors="replace")
@@ -175,16 +202,74 @@ class Searches:
         self.runs += 1
         return int(self.session.value("v(dout)[length(v(dout)) - 1]") > 0.5 * self.vdd)
 
+    def move(self, supply=None, temperature=None, settle=20e-6):
+        """A supply step within the held transient, or a new temperature from a fresh one.
+
+        A temperature takes a reset, which also drops every alter, and then a
+        new transient. The mismatch sample survives the reset.
+        """
+        if temperature is not None:
+            self.session.command("reset")
+            self.session.command(f"option temp = {temperature}")
+            self.time = None
+        if supply is not None:
+            self.vdd = supply
+            self.session.command(f"alter vsupply dc = {supply}")
+            self.session.command(f"alter @vclock[pulse] = [ 0 {supply} 0 1e-09 1e-09 {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g} ]")
+            if self.time is not None:
+                self.advance(self.time + settle)
+
+
+# ============================================================================
+# Conditions
+# ============================================================================
+
+def with_conditions(header, vdd=None, temperature=None):
+    """The simulation header with its supply or temperature replaced."""
+    for value, pattern, line in ((vdd, r"(?m)^\.param vdd=\S+$", f".param vdd={vdd}"),
+                                 (temperature, r"(?m)^\.temp \S+$", f".temp {temperature}")):
+        if value is None:
+            continue
+        header, count = re.subn(pattern, line, header)
+        if count != 1:
+            raise ngshared.SessionError(f"the header has {count} lines for {line.split()[0]}, not one")
+    return header
+
+
+def label(value, unit):
+    """A figure-name part for a supply or temperature: 1v62, m40c."""
+    text = f"{abs(value):g}".replace(".", "v" if unit == "v" else "p")
+    return ("m" if value < 0 else "") + text + ("" if unit == "v" else unit)
+
+
+def options(arguments=None):
+    parser = argparse.ArgumentParser(description="Trim code and threshold against a swept best code")
+    parser.add_argument("--filter-offset-mv", type=float, default=0.0, help="offset held at the filter input")
+    parser.add_argument("--trim-vdd", type=float, help="supply for the trim, in place of the corner's")
+    parser.add_argument("--trim-temp", type=float, help="temperature for the trim, in place of the corner's")
+    parser.add_argument("--then-vdd", type=float, nargs="*", default=[], help="supplies at which the trimmed threshold is found again")
+    parser.add_argument("--then-temp", type=float, nargs="*", default=[], help="temperatures at which the trimmed threshold is found again")
+    parser.add_argument("--power-up", action="store_true", help="compare a power-up trim from a supply ramp with the TEST trim")
+    return parser.parse_args(arguments)
+
 
 def main():
+    chosen = options()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    vdd = chosen.trim_vdd or float(os.environ["SIGNOFF_VDD"])
+    header = with_conditions(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(), chosen.trim_vdd, chosen.trim_temp)
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    trimmed, idle_tied = trim(folder, header, netlist, vdd)
+    trimmed, idle_tied = trim(folder, header, netlist, vdd, chosen.filter_offset_mv)
+
+    if chosen.power_up:
+        powered, _ = trim(folder, header, netlist, vdd, chosen.filter_offset_mv, power_up=True)
+        print(f"trim_code = {trimmed}")
+        print(f"power_up_code = {powered}")
+        print(f"power_up_error_steps = {abs(powered - trimmed)}")
+        return
 
     path = folder / "searches.sp"
-    path.write_text(deck(header, netlist, forced()))
+    path.write_text(deck(header, netlist, forced(chosen.filter_offset_mv)))
     session = ngshared.Session()
     # The shared library reads no start-up file, so its lines are given here.
     for line in (pathlib.Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit").read_text().splitlines():
@@ -200,8 +285,22 @@ def main():
         if abs(idle - idle_tied) > 2e-3:
             raise trimsearch.SearchError(f"idle {idle * 1e3:.3f} mV in the searches against {idle_tied * 1e3:.3f} mV in the trim run")
         search(searches, trimmed, idle)
+
+        # The trimmed code kept through a move of supply or temperature
+        for supply in chosen.then_vdd:
+            searches.move(supply=supply)
+            moved(searches, trimmed, label(supply, "v"))
+        for temperature in chosen.then_temp:
+            searches.move(temperature=temperature)
+            moved(searches, trimmed, label(temperature, "c"))
     finally:
         (folder / "session.log").write_text("".join(f"{stream} {line}\n" for stream, line in session.lines))
+
+
+def moved(searches, trimmed, where):
+    threshold_mv = trimsearch.threshold_offset(lambda offset: searches.decide(trimmed, offset))
+    print(f"threshold_at_{where}_mv = {threshold_mv:.4f}")
+    print(f"threshold_error_at_{where}_mv = {abs(threshold_mv - trimsearch.TARGET_MV):.4f}")
 
 
 def search(searches, trimmed, idle):

@@ -111,11 +111,12 @@ xmpct    istring      pcascode     legst        vdd  sky130_fd_pr__pfet_01v8_lvt
 * ----------------------------------------------------------------------------
 * Block outputs
 * ----------------------------------------------------------------------------
-xmpd1    legdet       pgate        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 0.25 uA to the detector
+xmpd1    legdet       pgate        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ six units, 0.3 uA to the detector
 xmpd2    legdet       pgate        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd3    legdet       pgate        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd4    legdet       pgate        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd5    legdet       pgate        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd6    legdet       pgate        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpcd    ibias_det    pcascode     legdet       vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ cascode, matches xmpcs
 xmnf1    legflt       ndiode       vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ 0.5 uA from the filter
 xmnf2    legflt       ndiode       vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

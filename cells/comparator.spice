@@ -40,8 +40,6 @@ xdegenerate_ref tail_ref_p tail_ref_n vss sky130_fd_pr__res_high_po w=0.35 l=300
 * the tail's jump kicked the filter output by several mV through the gate.
 xload_p       sum_p      sum_p      vss        vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58 ps=2.58 $ long diode near 0.5 V
 xload_n       sum_n      sum_n      vss        vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58 ps=2.58 $ matches xload_p
-csum_p        sum_p      vss        2f                                                                                 $ wire load estimate
-csum_n        sum_n      vss        2f                                                                                 $ wire load estimate
 
 * ============================================================================
 * Latch
@@ -57,8 +55,6 @@ xcross_p      latch_p    latch_n    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.4
 xcross_n      latch_n    latch_p    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xcross_p
 xprecharge_p  latch_p    clk        vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while clk is low
 xprecharge_n  latch_n    clk        vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xprecharge_p
-clatch_p      latch_p    vss        2f                                                                                 $ wire load estimate
-clatch_n      latch_n    vss        2f                                                                                 $ wire load estimate
 
 * ============================================================================
 * Decision hold
@@ -84,6 +80,10 @@ xhold_b_n2    held_b     held       vss        vss sky130_fd_pr__nfet_01v8 w=0.4
 * ============================================================================
 * Output register
 * ============================================================================
+* The keepers are long, because both inverters of clk switch in turn and the
+* slave's pass gate opens while its keeper still holds. With minimum keepers
+* the slave's old value drove master_b back through the opening gate, and a
+* changed decision reached dout one clock late.
 
 * clock phases
 xclock_b_p    clk_b      clk        vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
@@ -96,8 +96,8 @@ xmaster_gate_n master    clk_d      held       vss sky130_fd_pr__nfet_01v8 w=0.4
 xmaster_gate_p master    clk_b      held       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmaster_inv_p master_b   master     vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmaster_inv_n master_b   master     vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xmaster_fb_p  master_fb  master_b   vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xmaster_fb_n  master_fb  master_b   vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmaster_fb_p  master_fb  master_b   vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xmaster_fb_n  master_fb  master_b   vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 xmaster_keep_n master    clk_b      master_fb  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmaster_keep_p master    clk_d      master_fb  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 
@@ -106,8 +106,8 @@ xslave_gate_n slave      clk_b      master_b   vss sky130_fd_pr__nfet_01v8 w=0.4
 xslave_gate_p slave      clk_d      master_b   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xslave_inv_p  dout       slave      vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xslave_inv_n  dout       slave      vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xslave_fb_p   slave_fb   dout       vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xslave_fb_n   slave_fb   dout       vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xslave_fb_p   slave_fb   dout       vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xslave_fb_n   slave_fb   dout       vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 xslave_keep_n slave      clk_d      slave_fb   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xslave_keep_p slave      clk_b      slave_fb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 

@@ -173,12 +173,6 @@ def netlist():
         lines.append(device(f"xcol{j}", [f"column{j}", f"col{j}", "ref_p", "vss"], NFET, SWITCH, comment))
     lines.append("")
 
-    # column wire loads
-    lines.append(f"* Wire load estimate, {ROWS} rows of column line")
-    for j in range(COLUMNS):
-        lines.append(place((0, f"cwire{j}"), (10, f"column{j}"), (20, "vss"), (30, "3f")))
-    lines.append("")
-
     # reference side
     lines += title("Reference side")
     lines += [

@@ -144,24 +144,6 @@ xcol13    column13  col13     ref_p     vss  sky130_fd_pr__nfet_01v8   w=0.42 l=
 xcol14    column14  col14     ref_p     vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcol15    column15  col15     ref_p     vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Wire load estimate, 16 rows of column line
-cwire0    column0   vss       3f
-cwire1    column1   vss       3f
-cwire2    column2   vss       3f
-cwire3    column3   vss       3f
-cwire4    column4   vss       3f
-cwire5    column5   vss       3f
-cwire6    column6   vss       3f
-cwire7    column7   vss       3f
-cwire8    column8   vss       3f
-cwire9    column9   vss       3f
-cwire10   column10  vss       3f
-cwire11   column11  vss       3f
-cwire12   column12  vss       3f
-cwire13   column13  vss       3f
-cwire14   column14  vss       3f
-cwire15   column15  vss       3f
-
 * ----------------------------------------------------------------------------
 * Reference side
 * ----------------------------------------------------------------------------

@@ -24,10 +24,10 @@ xrret    ibias  ret    vss         sky130_fd_pr__res_high_po w=0.35 l=50        
 * ----------------------------------------------------------------------------
 * Signal pair
 * ----------------------------------------------------------------------------
-* Short and wide for weak inversion at 0.5 uA, and no larger, because more
+* Short and wide for weak inversion at 0.6 uA, and no larger, because more
 * gate area detunes the balun and splits the source drive with the coupling
 * capacitor. Flicker noise is still half of the pair's share.
-xm1      det_n  rf_p   s1     vss  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ 10 um2, W/L 10 at 0.5 uA
+xm1      det_n  rf_p   s1     vss  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ 10 um2, W/L 10 at 0.6 uA
 xm2      det_n  rf_n   s2     vss  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ as xm1
 xc1      s1     rf_n        sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                          $ 2 pF, source follows rf_n within 10%
 xc2      s2     rf_p        sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                          $ as xc1
@@ -56,7 +56,7 @@ xmref    pref   ret    sref   vss  sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45
 xrref    sref   vss    vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ matches xrbias
 xmpr1    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ reference diode, two units
 xmpr2    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ long and narrow, 0.18 V of saturation
-xmpp1    det_p  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ten units, 1.25 uA
+xmpp1    det_p  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ten units, 1.5 uA
 xmpp2    det_p  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp3    det_p  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp4    det_p  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,7 +66,7 @@ xmpp7    det_p  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29
 xmpp8    det_p  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp9    det_p  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp10   det_p  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpn1    det_n  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ten units, 1.25 uA
+xmpn1    det_n  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ten units, 1.5 uA
 xmpn2    det_n  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpn3    det_n  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpn4    det_n  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,9 +76,9 @@ xmpn7    det_n  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29
 xmpn8    det_n  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpn9    det_n  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpn10   det_n  pref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrlp     det_p  common vss         sky130_fd_pr__res_high_po w=0.35 l=18                                   $ 18 kOhm a side trades rise for noise
-xrln     det_n  common vss         sky130_fd_pr__res_high_po w=0.35 l=18                                   $ as xrlp
-xmcm     common common vss    vss  sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sinks the 0.5 uA surplus
+xrlp     det_p  common vss         sky130_fd_pr__res_high_po w=0.35 l=15                                     $ 15 kOhm a side trades rise for noise
+xrln     det_n  common vss         sky130_fd_pr__res_high_po w=0.35 l=15                                     $ as xrlp
+xmcm     common common vss    vss  sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sinks the 0.6 uA surplus
 
 * ----------------------------------------------------------------------------
 * Tie
@@ -87,10 +87,4 @@ xmcm     common common vss    vss  sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45
 * charge onto the gates. Its off capacitance is part of the balun's output Cs.
 xmtie    rf_p   tie    rf_n   vss  sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.4 as=9.4 pd=83.5 ps=83.5 $ low threshold, over 16 dB at slow_cold
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cw_det_p det_p  vss    5f                                                                                $ estimate
-cw_det_n det_n  vss    5f                                                                                $ estimate
-cw_ret   ret    vss    10f                                                                               $ estimate
 .ends detector

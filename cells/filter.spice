@@ -1,87 +1,77 @@
 * ============================================================================
-* filter.spice     Two-stage fully differential gm-C low-pass
+* filter.spice     Two-stage fully differential low-pass, 26 dB
 * ============================================================================
-* Each stage is an input transconductor loaded by a second one wired as a
-* resistor, so its gain is the ratio of the two tail currents (4.5) and its
-* pole sits at the load's gm over the output capacitance. Both transconductors
-* run in weak inversion from a PTAT current, which keeps gm, and so the pole,
-* flat over temperature. A PMOS pair against vcm on each output sets the
-* output common mode through the NMOS sinks. Signal devices are low-threshold
-* PMOS, since a standard PMOS gate at 0.45 V leaves its tail no headroom at
-* 1.62 V and -40 C.
+* Each stage is a weak-inversion PMOS pair into high_po load resistors, with
+* a capacitor setting its pole. The loads are linear and the second pair is
+* degenerated, so gain and poles hold over the output offset. No current
+* source or sink drives a signal node on its own: every tail and the only
+* sink sit on nodes that carry common mode alone, so their noise cancels.
+* Signal devices are low-threshold PMOS, because the detector's output sits
+* near 0.45 V at fast_hot.
 
 .subckt filter det_p det_n out_p out_n vcm ibias vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xmpb     ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=0.73 as=0.73 pd=6.32 ps=6.32  $ reference, four 1 um fingers at 0.125 uA each
+* A pair's gm is its current over n UT, and n of the low-threshold PMOS is
+* some 10 to 15% higher at slow_cold than at tt. The tails therefore copy a
+* degenerated device that puts n UT ln 32 across xrw, which roughly halves
+* the gain's fall at slow_cold. Tails are standard PMOS units, because
+* weak-inversion low-threshold mirrors did not hold their finger ratio over
+* the corners.
+xmpb     ibias    ibias    vdd      vdd     sky130_fd_pr__pfet_01v8_lvt w=16   l=1    nf=8   ad=2.32 as=2.9  pd=18.6  ps=23.2    $ reference diode, weak inversion at 0.5 uA
+xmw      wide     ibias    wsource  wsource sky130_fd_pr__pfet_01v8_lvt w=128  l=1    nf=64  ad=18.6 as=18.8 pd=148   ps=151     $ eight times the diode's fingers at a quarter of its current
+xrw      wsource  vdd      vss              sky130_fd_pr__res_high_po   w=0.35 l=1520                                            $ 1.52 MOhm sets 0.125 uA
+xmwn     wide     wide     vss      vss     sky130_fd_pr__nfet_01v8     w=2    l=16   nf=1   ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 32 um2, so the copy matches
+xmwm     pgate    wide     vss      vss     sky130_fd_pr__nfet_01v8     w=2    l=16   nf=1   ad=0.58 as=0.58 pd=4.58  ps=4.58    $ copies xmwn
+xmwp     pgate    pgate    vdd      vdd     sky130_fd_pr__pfet_01v8     w=2    l=8    nf=1   ad=0.58 as=0.58 pd=4.58  ps=4.58    $ unit of every tail, 16 um2 for matching
 
 * ============================================================================
 * Stage 1
 * ============================================================================
-* Input pair and its tail
-xmt1     tail1  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=18 l=4 nf=18 ad=2.76 as=2.76 pd=28.44 ps=28.44  $ 2.25 uA tail, fingers match the reference
-xmi1a    mid_n  det_p  tail1  vdd  sky130_fd_pr__pfet_01v8_lvt w=60 l=3.5 nf=6 ad=7.54 as=10.1 pd=65.2 ps=87.0  $ 210 um2 for flicker noise
-xmi1b    mid_p  det_n  tail1  vdd  sky130_fd_pr__pfet_01v8_lvt w=60 l=3.5 nf=6 ad=7.54 as=10.1 pd=65.2 ps=87.0  $ as xmi1a
+* The loads return to vss, so the stage needs no common-mode loop. Its output
+* common mode is the tail current times the load, about 0.46 V at 27 C.
+xmt1     tail1    pgate    vdd      vdd     sky130_fd_pr__pfet_01v8     w=48   l=8    nf=24  ad=6.96 as=7.54 pd=55    ps=59.5    $ 3.0 uA, 24 units
+xmi1a    mid_n    det_p    tail1    vdd     sky130_fd_pr__pfet_01v8_lvt w=1200 l=1    nf=120 ad=174  as=177  pd=1234  ps=1255    $ wide for gm, 1200 um2 against offset and flicker noise
+xmi1b    mid_p    det_n    tail1    vdd     sky130_fd_pr__pfet_01v8_lvt w=1200 l=1    nf=120 ad=174  as=177  pd=1234  ps=1255    $ as xmi1a
+xrl1a    mid_p    vss      vss              sky130_fd_pr__res_high_po   w=0.5  l=466                                             $ 312 kOhm, gain of 9.3 with the pair
+xrl1b    mid_n    vss      vss              sky130_fd_pr__res_high_po   w=0.5  l=466                                             $ as xrl1a
 
-* Load transconductor, tail sets the gain
-xml1     load1  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=0.73 as=0.73 pd=6.32 ps=6.32  $ 0.5 uA, gain 2.25/0.5
-xml1a    mid_p  mid_p  load1  vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=2 nf=1 ad=2.32 as=2.32 pd=16.6  ps=16.6    $ weak inversion at 0.25 uA
-xml1b    mid_n  mid_n  load1  vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=2 nf=1 ad=2.32 as=2.32 pd=16.6  ps=16.6    $ as xml1a
-
-* Sinks
-xmn1a    mid_p  cmfb1  vss    vss  sky130_fd_pr__nfet_01v8 w=11 l=4 nf=11 ad=1.74 as=1.74 pd=17.96 ps=17.96  $ 1.375 uA, eleven diode fingers
-xmn1b    mid_n  cmfb1  vss    vss  sky130_fd_pr__nfet_01v8 w=11 l=4 nf=11 ad=1.74 as=1.74 pd=17.96 ps=17.96  $ as xmn1a
-
-* Common-mode loop
-xmc1t1   ctail1 ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.16 ps=2.16  $ 0.125 uA
-xmc1a    vss    mid_p  ctail1 vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ senses the output
-xmc1b    cmfb1  vcm    ctail1 vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ against vcm
-xmc1t2   ctail2 ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.16 ps=2.16  $ 0.125 uA
-xmc1c    vss    mid_n  ctail2 vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ senses the output
-xmc1d    cmfb1  vcm    ctail2 vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ against vcm
-xmd1     cmfb1  cmfb1  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.16 ps=2.16  $ mirror diode, 0.125 uA
-
-* Pole capacitors
-xcf1p    mid_p  vss          sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                        $ 3.2 pF sets the first pole
-xcf1n    mid_n  vss          sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                        $ as xcf1p
+* Pole capacitors, crossed so that each side sees both plates
+xcf1a    mid_p    mid_n                     sky130_fd_pr__cap_mim_m3_1  w=17.2 l=17.2                                            $ 0.59 pF, floating, 2.4 pF a side with xcf1b
+xcf1b    mid_n    mid_p                     sky130_fd_pr__cap_mim_m3_1  w=17.2 l=17.2                                            $ as xcf1a
 
 * ============================================================================
 * Stage 2
 * ============================================================================
-* Input pair and its tail
-xmt2     tail2  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=4 nf=10 ad=1.60 as=1.60 pd=15.80 ps=15.80  $ 1.25 uA tail
-xmi2a    out_n  mid_p  tail2  vdd  sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=3 ad=5.80 as=5.80 pd=45.8 ps=45.8    $ weak inversion, noise follows stage 1 gain
-xmi2b    out_p  mid_n  tail2  vdd  sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=3 ad=5.80 as=5.80 pd=45.8 ps=45.8    $ as xmi2a
-
-* Load transconductor
-xml2     load2  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.44 as=0.44 pd=3.16 ps=3.16  $ 0.25 uA, gain 1.25/0.25
-xml2a    out_p  out_p  load2  vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ weak inversion at 0.125 uA
-xml2b    out_n  out_n  load2  vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ as xml2a
-
-* Sinks
-xmn2a    out_p  cmfb2  vss    vss  sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=1.02 as=1.02 pd=9.48 ps=9.48  $ 0.75 uA, six diode fingers
-xmn2b    out_n  cmfb2  vss    vss  sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=1.02 as=1.02 pd=9.48 ps=9.48  $ as xmn2a
+xmt2     tail2    pgate    vdd      vdd     sky130_fd_pr__pfet_01v8     w=12   l=8    nf=6   ad=1.74 as=2.32 pd=13.7  ps=18.3    $ 0.75 uA, six units
+xrd2a    tail2    source2p vss              sky130_fd_pr__res_high_po   w=0.5  l=75                                              $ 51 kOhm, linearises the pair over the 45 mV it sees
+xrd2b    tail2    source2n vss              sky130_fd_pr__res_high_po   w=0.5  l=75                                              $ as xrd2a
+xmi2a    out_n    mid_p    source2p vdd     sky130_fd_pr__pfet_01v8_lvt w=40   l=2    nf=4   ad=5.8  as=8.7  pd=41.2  ps=61.7    $ weak inversion at 0.375 uA
+xmi2b    out_p    mid_n    source2n vdd     sky130_fd_pr__pfet_01v8_lvt w=40   l=2    nf=4   ad=5.8  as=8.7  pd=41.2  ps=61.7    $ as xmi2a
+xrl2a    out_p    common2  vss              sky130_fd_pr__res_high_po   w=0.5  l=667                                             $ 447 kOhm, gain of 2.2
+xrl2b    out_n    common2  vss              sky130_fd_pr__res_high_po   w=0.5  l=667                                             $ as xrl2a
+xmn2     common2  cmfb2    vss      vss     sky130_fd_pr__nfet_01v8     w=6    l=4    nf=6   ad=0.87 as=1.16 pd=7.74  ps=10.3    $ six diode fingers, 0.75 uA
 
 * Common-mode loop
-xmc2t1   ctail3 ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.16 ps=2.16  $ 0.125 uA
-xmc2a    vss    out_p  ctail3 vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ senses the output
-xmc2b    cmfb2  vcm    ctail3 vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ against vcm
-xmc2t2   ctail4 ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.16 ps=2.16  $ 0.125 uA
-xmc2c    vss    out_n  ctail4 vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ senses the output
-xmc2d    cmfb2  vcm    ctail4 vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ against vcm
-xmd2     cmfb2  cmfb2  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.16 ps=2.16  $ mirror diode, 0.125 uA
+xmc2t1   ctail3   pgate    vdd      vdd     sky130_fd_pr__pfet_01v8     w=2    l=8    nf=1   ad=0.58 as=0.58 pd=4.58  ps=4.58    $ one unit
+xmc2a    vss      out_p    ctail3   vdd     sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1   ad=1.16 as=1.16 pd=8.58  ps=8.58    $ senses the output
+xmc2b    cmfb2    vcm      ctail3   vdd     sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1   ad=1.16 as=1.16 pd=8.58  ps=8.58    $ against vcm
+xmc2t2   ctail4   pgate    vdd      vdd     sky130_fd_pr__pfet_01v8     w=2    l=8    nf=1   ad=0.58 as=0.58 pd=4.58  ps=4.58    $ one unit
+xmc2c    vss      out_n    ctail4   vdd     sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1   ad=1.16 as=1.16 pd=8.58  ps=8.58    $ senses the output
+xmc2d    cmfb2    vcm      ctail4   vdd     sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1   ad=1.16 as=1.16 pd=8.58  ps=8.58    $ against vcm
+xmd2     cmfb2    cmfb2    vss      vss     sky130_fd_pr__nfet_01v8     w=1    l=4    nf=1   ad=0.29 as=0.29 pd=2.58  ps=2.58    $ mirror diode, 0.125 uA
 
 * Pole capacitors
-xcf2p    out_p  vss          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 1.6 pF sets the second pole
-xcf2n    out_n  vss          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ as xcf2p
+xcf2p    out_p    vss                       sky130_fd_pr__cap_mim_m3_1  w=27.5 l=27.5                                            $ 1.5 pF sets the second pole
+xcf2n    out_n    vss                       sky130_fd_pr__cap_mim_m3_1  w=27.5 l=27.5                                            $ as xcf2p
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-cw_mid_p mid_p  vss    10f                                                                               $ estimate
-cw_mid_n mid_n  vss    10f                                                                               $ estimate
-cw_out_p out_p  vss    20f                                                                               $ estimate, to comparator and testmux
-cw_out_n out_n  vss    20f                                                                               $ estimate
+cw_mid_p mid_p    vss      10f                                                                                                   $ estimate
+cw_mid_n mid_n    vss      10f                                                                                                   $ estimate
+cw_out_p out_p    vss      20f                                                                                                   $ estimate, to comparator and testmux
+cw_out_n out_n    vss      20f                                                                                                   $ estimate
 .ends filter

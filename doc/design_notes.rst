@@ -206,3 +206,48 @@ sign-off run, because the clocked comparator's kickback moves the trim run's
 mean by up to about 0.6 mV from the searches' operating point, while another
 draw moves it by tens of mV. The bound is now 2 mV, and the offset searches
 span plus and minus 32 mV at 0.05 mV.
+
+19. Detector noise
+------------------
+
+The first cut gave 1.25 mV of noise at the comparator input at fast_hot and
+85 C, against 0.5 mV, and the detector alone gave 0.82 mV of it: 0.65 mV from
+its two 60 kOhm loads, 0.56 mV from its signal and replica pairs (about half
+of that flicker noise) and 0.35 mV from its weak-inversion PMOS loads. Three
+attempts were run on a transient of the balun, detector and first-cut filter
+with a 3 us burst at -32 dBm, and on the noise bench, both at fast_hot. The
+ratio of filter output rise to the detector's noise at the comparator input
+was 18.5 in the first cut (15.2 mV over 0.82 mV).
+
+* Pair devices of 40 um2 (w=20, l=2) at twice the current, with 24 kOhm
+  loads, lowered the detector's noise to 0.44 mV but the rise fell to 5.8 mV.
+  The larger gates detuned the balun (13.0 mV of carrier across the detector
+  against 14.8 mV), and the larger source nodes took a greater part of the
+  drive that the 0.29 pF coupling capacitors bring from the other output. The
+  ratio was 13.
+* At 20 um2 (w=10, l=2) the carrier came back to 14.3 mV but the ratio stayed
+  at 18, because the source drive was still split.
+* A sweep of width, length and coupling capacitor showed the coupling
+  capacitor as the strongest lever. With w=10, l=1 at 0.5 uA and 2 pF
+  couplers the ratio was 28.5 with 24 kOhm loads, against 27.0 for w=20, l=1
+  at the same coupling, whose gates again pulled the carrier down to 14.2 mV.
+
+The detector now uses w=10, l=1 pairs at 0.5 uA a device, 2 pF couplers,
+strong-inversion PMOS loads (w=1, l=20) and 18 kOhm loads, which trades the
+rise down to 11.3 mV at fast_hot and 10.4 mV at slow_cold. Its noise at the
+comparator input is 0.42 mV at fast_hot and 85 C, of which the pairs' flicker
+noise is the largest part. Its offset at the detector output fell from 0.99
+to 0.40 mV sigma over 20 samples at tt (operating points with the first-cut
+filter). The balun was not refitted: its balance and S11 rows are still met
+at all three corners with the new load (0.15 dB, 0.91 deg and -15.8 dB at
+worst).
+
+20. Detector load surplus
+-------------------------
+
+With nine PMOS units a side against two in the reference, the common-mode
+diode was meant to take 12% of the load current, but at slow_cold it took
+1%. The 5 um bias copy carries less than half of a 10 um signal device (2.1
+times at fast_hot), and the reference diode sits at a higher drain voltage
+than the loads. A lower surplus at another sample would starve the diode and
+leave the output common mode undefined, so each side now has ten units.
