@@ -33,12 +33,20 @@ rtl: build/lufbal_sequencer.vvp
 # ============================================================================
 # Layout
 # ============================================================================
-LAYOUT_CELLS := balun dac detector
+LAYOUT_CELLS := balun dac detector filter comparator
 
 build/gds/%.gds: layout/%.py layout/kit.py cells/%.spice | build/.setup
 	$(PYTHON) layout/$*.py $@
 
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+# The filter's 1200 um input pair comes out of Magic as 240 fingers, which
+# slow every transient by about 1.7 times, so the benches take Magic's
+# extraction with the schematic's multi-finger devices rebuilt.
+build/merged/filter.spice: build/gds/filter.gds layout/merge.py
+	mkdir -p build/merged
+	signoff extract signoff/filter.toml filter
+	$(PYTHON) layout/merge.py build/extracted/filter.spice cells/filter.spice $@
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds) build/merged/filter.spice
 
 # KLayout's Python renders the datasheet figures
 layout-figures: layout

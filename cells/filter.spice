@@ -67,11 +67,4 @@ xmd2     cmfb2    cmfb2    vss      vss     sky130_fd_pr__nfet_01v8     w=1    l
 xcf2p    out_p    vss                       sky130_fd_pr__cap_mim_m3_1  w=27.5 l=27.5                                            $ 1.5 pF sets the second pole
 xcf2n    out_n    vss                       sky130_fd_pr__cap_mim_m3_1  w=27.5 l=27.5                                            $ as xcf2p
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cw_mid_p mid_p    vss      10f                                                                                                   $ estimate
-cw_mid_n mid_n    vss      10f                                                                                                   $ estimate
-cw_out_p out_p    vss      20f                                                                                                   $ estimate, to comparator and testmux
-cw_out_n out_n    vss      20f                                                                                                   $ estimate
 .ends filter

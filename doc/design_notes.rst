@@ -232,15 +232,16 @@ was 18.5 in the first cut (15.2 mV over 0.82 mV).
   couplers the ratio was 28.5 with 24 kOhm loads, against 27.0 for w=20, l=1
   at the same coupling, whose gates again pulled the carrier down to 14.2 mV.
 
-The detector now uses w=10, l=1 pairs at 0.5 uA a device, 2 pF couplers,
-strong-inversion PMOS loads (w=1, l=20) and 18 kOhm loads, which trades the
-rise down to 11.3 mV at fast_hot and 10.4 mV at slow_cold. Its noise at the
-comparator input is 0.42 mV at fast_hot and 85 C, of which the pairs' flicker
-noise is the largest part. Its offset at the detector output fell from 0.99
-to 0.40 mV sigma over 20 samples at tt (operating points with the first-cut
-filter). The balun was not refitted: its balance and S11 rows are still met
-at all three corners with the new load (0.15 dB, 0.91 deg and -15.8 dB at
-worst).
+The detector now uses w=10, l=1 pairs with 2 pF couplers and
+strong-inversion PMOS loads (w=1, l=20). A fourth step with the redesigned
+filter (note 21) raised the pair current by a fifth, to 0.6 uA a device from
+a sixth bias unit, and lowered the loads to 15 kOhm. On the same transient
+that gave a rise of 9.3 mV at slow_cold and 11.0 mV at fast_hot, and the
+noise bench gave 0.484 mV at fast_hot and 85 C for the whole receiver, of
+which the detector gave 0.39 mV and the filter 0.28 mV. The pairs' flicker
+noise is still the detector's largest part. Its offset at the detector
+output fell from 0.99 to 0.40 mV sigma over 20 samples at tt (operating
+points, 18 kOhm loads, first-cut filter).
 
 20. Detector load surplus
 -------------------------
@@ -251,3 +252,71 @@ diode was meant to take 12% of the load current, but at slow_cold it took
 times at fast_hot), and the reference diode sits at a higher drain voltage
 than the loads. A lower surplus at another sample would starve the diode and
 leave the output common mode undefined, so each side now has ten units.
+
+21. Filter noise, offset and expansion
+--------------------------------------
+
+The first-cut filter gave 0.94 mV of the receiver's noise at fast_hot and
+85 C, 0.56 mV of it from each NMOS sink on the first stage's signal nodes.
+Its subthreshold load transconductors also expanded the gain from 20 at
+balance to about 60 at 85 mV of output offset, so large offsets ran away.
+Both stages now load their input pairs with high_po resistors, the limit of
+source degeneration, and every current source sits on a common-mode node.
+Stage one (low-threshold PMOS, w=1200, l=1, 3.0 uA) has gain 9.3 into
+312 kOhm, with crossed floating MIMs for its pole, and stage two (a
+degenerated pair at 0.75 uA) has gain 2.2 into 447 kOhm with one sink under
+a common-mode loop. The filter_sweep bench gave 26.2, 25.1 and 26.4 dB at tt,
+slow_cold and fast_hot, and a gain change over plus and minus 100 mV of
+output offset of 9.3% at slow_cold against 126% before. The filter's share
+of the noise is 0.28 mV, and it draws 4.71 uA at tt.
+
+These attempts were run on the way, each on the noise bench at fast_hot.
+
+* Resistor loads with a w=200, l=1.5 pair gave 0.33 mV, w=400, l=1 with
+  less degeneration in stage two 0.31 mV, w=600, l=1 0.28 mV. A w=1200 pair
+  at l=1.5 gave 0.29 mV and 0.5 dB more gain at fast_hot, and l=1 was kept.
+* Resistor loads make the gain gm R, and the low-threshold pair's gm/ID
+  falls 11 to 14% at slow_cold, which cost 2.2 to 2.4 dB there. The tails
+  are now mirrored from a degenerated copy of the bias diode, which halves
+  that loss for 0.25 uA taken from the first stage's tail.
+* Weak-inversion low-threshold mirrors at l=1 gave 1.7 times where 1.5 was
+  drawn at tt and 1.92 at fast_hot, so the tails are standard PMOS units.
+* The input pair's body tied to its source left 0.10 V of margin at fast_hot
+  and cut the first stage's gain by a fifth. The body is at vdd.
+* Bias units of 4 um2 gave 6.8% tail sigma and 0.69 dB of gain sigma. Units
+  of 32 and 16 um2 give 0.32 dB.
+* The input-referred offset follows the pair's area: 0.61 mV sigma at
+  600 um2, 0.42 mV at w=1200, l=1.5 and 0.33 mV at w=1200, l=1, over 20
+  samples at tt.
+
+The input pair's gate capacitance, about 1.8 pF a device, now loads the
+detector output. The gain still falls by 1.1 dB at slow_cold.
+
+22. Comparator output register
+------------------------------
+
+In the trim bench at tt, sample 13 stopped because the comparator decided 0
+with 32 mV above its threshold, while a slow ramp through the same sample
+flipped it 4.06 mV above the idle level, as trimmed. A step test showed the
+latch deciding correctly at the first clock edge after the step, and the
+master of the output register losing that decision at the falling edge, so
+dout changed one clock late. Both inverters of clk switch in turn, and for a
+moment the slave's pass gate and its keeper were both on, so the slave's old
+value drove master_b back. The same held with a 1 ns step. Every changed
+decision reached dout a clock late, which the trim's two-cycle bit reads
+take as the previous decision. The four feedback inverters of the register
+are now long (l=1), and the same step test gave dout at the first falling
+edge.
+
+23. Balun refit on the drawn detector
+-------------------------------------
+
+With the detector drawn and extracted, the balun's loss rose from 4.3 to
+4.8 dB at tt and to 5.3 dB at slow_cold, and its amplitude imbalance to
+0.30 dB at fast_hot. The seven capacitors and three shunts were fitted again
+at the three corners together, on the extracted detector and on the balun's
+own extraction with its capacitor sizes as parameters, by a Nelder-Mead
+search over the balance, S11 and loss. The balun and match benches then gave
+4.06, 4.00 and 4.66 dB of loss at tt, slow_cold and fast_hot, at most
+0.16 dB and 1.1 deg of imbalance over 20 samples, and S11 of -15.5 dB at
+worst.

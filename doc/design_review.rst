@@ -10,7 +10,9 @@ Design review
 
 The plan was read by reviewers who had no part in it, against the
 specification, and each finding below was shown with a concrete failing case.
-A second reading of the plan added findings K to M. The table gives the fix now
+A second reading of the plan added findings K to M. The first transistor cut
+was then run and read (findings O to Q), and the revised plan was read once
+more by a reviewer with no part in it (findings R to W). The table gives the fix now
 in the design, the run that covers each finding, and its status at the last
 sign-off run named in the README.
 
@@ -137,3 +139,73 @@ The findings and their status are listed in the table below.
      - ref_n moves up by half a step (tap 128.5) while trim is high.
      - trim at every corner
      - fixed; the trim rows are open for other reasons, see the pending list
+   * - O
+     - Noise of 1.12 to 1.25 mV at the comparator input at 85 C, mostly from
+       the filter's NMOS sinks and the detector's loads and pairs.
+     - serious
+     - Detector pairs at 0.6 uA with 2 pF couplers, strong-inversion PMOS
+       loads and 15 kOhm resistors; resistor-loaded filter stages with every
+       current source on a common-mode node.
+     - noise at every corner, printing the five largest shares
+     - see the README's results
+   * - P
+     - Idle levels of -62 to +73 mV at the filter output, and two samples at
+       every corner beyond the DAC range because the load transconductors
+       expand the gain.
+     - serious
+     - Detector offset 0.40 mV sigma, filter input offset 0.33 mV sigma,
+       resistor loads that cannot expand.
+     - trim over 20 samples at every corner; filter_sweep rows at slow_cold
+       and fast_hot; large-offset case
+     - see the README's results
+   * - Q
+     - The trim bench and the start-up deck wired the blocks a second time.
+     - minor
+     - The top level is split into RF, channel and decision parts, which
+       every bench places with the bias block.
+     - netlist reading
+     - closed
+   * - R
+     - A 20-bit retrim counter on the ungated clock would draw about 0.8 uA.
+     - serious
+     - Not built yet. A short prescaler into a gated slow counter, and the
+       flow's power estimate added to the transistors' current.
+     - the flow's power report, a goal on the sum
+     - open, see the pending list
+   * - S
+     - During each retrim DOUT shows the search's decisions, so the host
+       wakes falsely.
+     - serious
+     - Not built yet. DOUT held low through the sequencer during a trim.
+     - logic bench, DOUT through a retrim at silence
+     - open, see the pending list
+   * - T
+     - A large-offset case that forced ATEST tested nothing, because ATEST
+       reaches the filter output only while TEST is high.
+     - serious
+     - Plus and minus 5 mV held at the filter input through the hierarchy
+       during the trim and the threshold searches.
+     - project case, large offset
+     - see the cases configuration
+   * - U
+     - The noise targets summed to 0.44 mV, and the detector-load target
+       needed about 9 uA of detector current.
+     - serious
+     - The rise is traded down with the load resistor, and the pair current
+       raised where the budget allows.
+     - noise, receive and current at every corner
+     - see the README's results
+   * - V
+     - A trim under a -32 dBm carrier resolves the carrier for about 55 us
+       and runs for hours.
+     - serious
+     - The tie is checked under a 3 us burst in CI; the full carrier trim is
+       not built.
+     - project case, tie under a burst
+     - see the cases configuration
+   * - W
+     - A burst during the first search latches a quarter of its error.
+     - minor
+     - Not built yet. Each search compared with the median of four.
+     - logic bench case with a shifted first search
+     - open, see the pending list

@@ -280,6 +280,50 @@ def mosfet(cell, kind, x, y, w, l, gate=None, turned=False):
     return ends[0], ends[1], pad_metal
 
 
+def finger_strip(cell, kind, x0, y, w, l, count, lvt=False):
+    """Draws count gates across one shared diffusion strip along x.
+
+    The first contact column is centred on (x0, y), and every gate gets a
+    contacted poly pad above the strip. No well is drawn, so that the caller
+    can draw one well around a whole row. Returns the met1 of the count + 1
+    contact columns and of the count gate pads.
+    """
+    pitch = snap(l + 2 * CONTACT_OFFSET)
+    last = x0 + count * pitch
+    diff = rect(cell, "diff", x0 - CONTACT_OFFSET, y - w / 2, last + CONTACT_OFFSET, y + w / 2)
+    rect(cell, "nsdm" if kind == "nfet" else "psdm", *grow(diff, 0.125))
+    if lvt:
+        rect(cell, "lvtn", *grow(diff, 0.3))
+
+    contacts = max(1, math.floor((w - 0.08 + 0.17) / 0.34 + 1e-6))
+    span = contacts * 0.34 - 0.17
+    first = y - span / 2
+    columns = []
+    for j in range(count + 1):
+        x = x0 + j * pitch
+        for k in range(contacts):
+            c = first + k * 0.34
+            rect(cell, "licon", x - 0.085, c, x + 0.085, c + 0.17)
+        rect(cell, "li", x - 0.085, first - 0.08, x + 0.085, first + span + 0.08)
+        cut_array(cell, "mcon", (x - 0.085, first - 0.08, x + 0.085, first + span + 0.08), 0.17, 0.19, 0.0)
+        columns.append(rect(cell, "met1", x - 0.145, first - 0.08, x + 0.145, first + span + 0.08))
+
+    # poly contacts keep 0.19 from n+ diffusion and 0.235 from p+
+    clearance = 0.11 if kind == "nfet" else 0.155
+    pad = (y + w / 2 + clearance, y + w / 2 + clearance + 0.33)
+    pads = []
+    for k in range(count):
+        u = x0 + CONTACT_OFFSET + l / 2 + k * pitch
+        rect(cell, "poly", u - l / 2, y - w / 2 - 0.13, u + l / 2, pad[1])
+        rect(cell, "poly", u - 0.165, pad[0], u + 0.165, pad[1])
+        rect(cell, "npc", u - 0.185, pad[0] - 0.02, u + 0.185, pad[1] + 0.02)
+        rect(cell, "licon", u - 0.085, pad[0] + 0.08, u + 0.085, pad[1] - 0.08)
+        rect(cell, "li", u - 0.165, pad[0] + 0.08, u + 0.165, pad[1] - 0.08)
+        rect(cell, "mcon", u - 0.085, pad[0] + 0.08, u + 0.085, pad[1] - 0.08)
+        pads.append(rect(cell, "met1", u - 0.145, pad[0] + 0.02, u + 0.145, pad[1] - 0.02))
+    return columns, pads
+
+
 def poly_contact(cell, x, y):
     """Poly pad with a contact up to met1, centred on (x, y)."""
     rect(cell, "poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)

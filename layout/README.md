@@ -1,16 +1,18 @@
 # Layout
 
-The balun network, the DAC and the detector are drawn by gdstk scripts from the kit's layers and rules. Each script reads its device sizes from the block's schematic in `cells/`, so a refit of a capacitor or a resistor needs no edit here. The devices are placed at hand-chosen positions and joined by straight wires. `make layout` writes `build/gds/<cell>.gds`, and `make layout-figures` renders the datasheet figures `doc/figures/layout_<cell>.png` with KLayout's Python (`$PYTHON_EXE`).
+The balun network, the DAC, the detector, the filter and the comparator are drawn by gdstk scripts from the kit's layers and rules. Each script reads its device sizes from the block's schematic in `cells/`, so a refit of a capacitor or a resistor needs no edit here. The devices are placed at hand-chosen positions and joined by straight wires. `make layout` writes `build/gds/<cell>.gds`, and `make layout-figures` renders the datasheet figures `doc/figures/layout_<cell>.png` with KLayout's Python (`$PYTHON_EXE`).
 
 | File | Contents |
 |---|---|
-| `kit.py` | layer numbers, rules, MIM capacitor, high_po resistor, MOSFET, taps, via stacks, routing channel, schematic reader |
+| `kit.py` | layer numbers, rules, MIM capacitor, high_po resistor, MOSFET, shared-diffusion finger strip, taps, via stacks, routing channel, schematic reader |
 | `balun.py` | balun capacitors and resistors |
 | `dac.py` | folded 256-unit string, row and column switches, foot, reservoir, reference side |
 | `detector.py` | signal and replica pairs, PMOS loads, resistor bank, coupling capacitors, tie |
+| `filter.py` | bias row, tail units, input array, second stage and common-mode loop, NMOS row, resistor bank, pole capacitors |
+| `comparator.py` | tails, input pairs, preamplifier loads, degeneration resistors, latch, hold latch, output register |
 | `render.py` | PNG of each drawn block |
 
-Each block is signed off by its own configuration (`signoff/balun.toml`, `signoff/dac.toml`, `signoff/detector.toml`), which runs DRC in KLayout and Magic, LVS in Magic and netgen, and simulates the extracted netlist at the three corners.
+Each block is signed off by its own configuration (`signoff/balun.toml`, `signoff/dac.toml`, `signoff/detector.toml`, `signoff/filter.toml`, `signoff/comparator.toml`), which runs DRC in KLayout and Magic, LVS in Magic and netgen, and simulates the extracted netlist at the three corners.
 
 ## 1. Balun
 
@@ -34,9 +36,41 @@ Below the row, the resistor bank holds ten resistors and two dummies in mirrored
 
 Every device reaches a horizontal met2 track in a channel above or below its row by a vertical met1 stub. Nets cross between channels on met3 risers at both sides of the block, and the source returns reach the capacitors' top plates on met4. Ports are on metal at the edges: vdd on met1 at the top, ibias and ret on met4 at the left, det_p and det_n on met4 at the right, rf_n and rf_p on met3 at the capacitors' outer sides, vss on met1 at the left end of the rail and tie on met1 at the bottom.
 
-The drawn detector's RF nodes carry about 30 fF each to vss, mostly from the capacitors' met3 bottom plates, and about 18 fF between them. In the `detect` bench the balun's output swing at 2.45 GHz falls by 4% against the schematic and the rise by 5 to 13% over the three corners.
+The drawn detector's RF nodes carry about 30 fF each to vss, mostly from the capacitors' met3 bottom plates, and about 18 fF between them. With the balun fitted on the drawn detector, the `detect` bench gives a rise of 0.65, 0.78 and 0.49 mV at tt, slow_cold and fast_hot on the extracted detector, within 6% of the schematic's at each corner.
 
-## 4. Notes
+## 4. Comparator
+
+Every transistor is drawn turned, with its gate along x and its gate contact beside it, between a channel of met2 tracks above and one below. From the top, the rows hold the five tail devices with a dummy at each end, the four input devices with a dummy at each end, the two preamplifier loads with dummies, the latch, and the hold latch with the output register. Each input device and each input dummy sits in its own well, tied to its source by a tap beyond the source end.
+
+Everything from the tails to the latch is a mirror image about the block's centre line. The filter pair takes the outer places of its row and the threshold pair the inner ones, so the two pairs share a centroid, and each input device drives the sum node of its own half: sum_n and everything that hangs on it lie on the left, sum_p and its partners on the right. The tails follow the same order, with the reference diode in the middle, and the latch puts latch_n on the left and latch_p on the right. Mirror nets therefore share one track, and their risers stand at mirror places. The degeneration resistors are split into ten pieces each and stand in two mirrored halves beside the input rows. Each half holds five pieces of each resistor and a dummy, and the halves meet through a track under them.
+
+The cross pair's gates face each other and reach the opposite drains by two short jumpers, latch_p's on met2 and latch_n's on met3. That crossing is the only place where the two latch nodes differ. On nodes of about 5 fF of wiring, each 0.025 to 0.03 fF of imbalance moved the extracted trip point by about 1 mV, so latch_p carries a dangling met1 stub of 2.55 um that brings the extracted nodes to within 0.01 fF of each other. Before the stub the extracted trip point lay 6.1 mV from the DAC's threshold at tt. With it, the `decide` bench finds it within 0.7 mV at all three corners. The clock's track is the lowest in the latch channel, so its riser leaves on the centre line below every latch track.
+
+Ports are on met3 at the edges: out_p, out_n, ref_n, ref_p, ibias and vdd at the top, and clk, dout and vss at the bottom.
+
+## 5. Filter
+
+The first stage's input pair fills the middle of the block as four strips of 30 units. A unit is one drain column between two gates of 10 um, and neighbouring units share their source column on tail1, so each strip holds 60 gates. The units alternate between xmi1a and xmi1b along every strip, and the two middle strips start with xmi1b, so both devices share one centroid in x and in y. A two-gate dummy with every terminal on vdd closes each end of a strip.
+
+The bias row and the tail units lie above the array. The bias row places xmpb in its own well between the two halves of xmw, whose 32-gate strips sit in wells of their own tied to wsource. The 33 tail units (xmt1, xmt2, xmwp, xmc2t1 and xmc2t2) share the gate line pgate in four strips of eight or nine gates with a dummy at each end. A drain column inside a strip serves two gates and one at the strip's end serves one. Below the array, the second stage's pair stands as A B B A strips of two gates each, followed by the two common-mode sense pairs as mirror images. The NMOS row holds xmwn and xmwm on one shared source, then the six sink fingers of xmn2 with xmd2 at their end.
+
+The resistor bank lies under the transistor rows. Every resistor is cut into equal straight pieces of at most 96 um, joined in series at their heads by met1. The bank is mirrored about xrd2a and xrd2b, with xrl1a and xrl2a on the left and xrl1b and xrl2b on the right, and xrw takes 16 pieces at the left end. Dummies stand at both ends of the bank and between xrw and xrl2a. The pole capacitors stand in one row at the bottom: xcf2p, the crossed pair xcf1a and xcf1b, and xcf2n.
+
+Each row has a gate channel above it and a source and drain channel below it, and every net rises between channels on a met3 riser in a field at the left edge. Tracks and risers of vdd, vss, tail1 and vcm stand between those of mid_p and mid_n, det_p and det_n, and out_p and out_n. In the input array the mirror nets swap tracks wherever the strips swap their units, and the capacitors' plate tabs are mirrored about the block's centre line, so both sides carry the same wiring. A tap on li along each row's lower edge keeps every diffusion within the latch-up distance. Ports are on met3 at the top ends of their risers: det_p, det_n, out_p, out_n, vcm, ibias, vdd and vss.
+
+The table below compares the `filter_sweep` bench on the schematic (without wire loads) and on the extracted filter, both from `signoff sim signoff/filter.toml filter_sweep`, with the detector's schematic as the source.
+
+| Corner | Gain, schematic | Gain, extracted | First pole, schematic | First pole, extracted | Cutoff, schematic | Cutoff, extracted | Gain change, extracted |
+|---|---|---|---|---|---|---|---|
+| tt | 26.20 dB | 26.25 dB | 221.5 kHz | 191.9 kHz | 145.5 kHz | 128.9 kHz | 5.8% |
+| slow_cold | 25.10 dB | 24.95 dB | 177.7 kHz | 155.5 kHz | 118.3 kHz | 105.8 kHz | 9.6% |
+| fast_hot | 26.47 dB | 26.60 dB | 299.4 kHz | 257.7 kHz | 189.2 kHz | 166.5 kHz | 4.3% |
+
+The extracted mid_p and mid_n carry 0.34 and 0.35 pF of wiring. Of this, 64 fF lies between the two nodes (48 fF of it is the MIM plate effect noted below), about 0.1 pF couples each node to tail1 through the fingers' source and drain columns, and 65 fF couples each node to its own device's gate (det_n to mid_p, det_p to mid_n). The first pole therefore falls by 12 to 14% and the cutoff by 10 to 12%. With the mirror nets on adjacent tracks and risers, the first pole fell by 16% at tt. In the `noise` bench at fast_hot the extracted filter gives 0.466 mV, against 0.483 mV from the same deck with the schematic filter and its former wire-load estimates. The schematic filter with only the extracted capacitance of mid_p and mid_n added gives 0.470 mV in that deck, so most of the fall comes from the lower first pole. With xcf1a and xcf1b at 15.6 um and xcf2p and xcf2n at 26.2 um in the extracted netlist, the tt poles return to 220.8 and 228.4 kHz and the cutoff to 144.5 kHz.
+
+The extracted filter holds 392 MOSFET instances, one for each drawn gate, against 19 lines in the schematic. In the `current` deck at tt, run side by side with both versions of the filter, ngspice's analysis took 219 s with the extracted filter and 131 s with the schematic one.
+
+## 6. Notes
 
 - Magic counts a met4 top plate over its capm as met4 over met3, at 84 aF/um², so every extracted MIM carries about 4% of its own value again as wiring between its two nets. The kit's own generator draws met4 over the whole plate too.
 - Magic wants unrelated met3 at least 1.34 um from a capm, which sets the landings between the balun's plates.
