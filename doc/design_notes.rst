@@ -320,3 +320,42 @@ search over the balance, S11 and loss. The balun and match benches then gave
 4.06, 4.00 and 4.66 dB of loss at tt, slow_cold and fast_hot, at most
 0.16 dB and 1.1 deg of imbalance over 20 samples, and S11 of -15.5 dB at
 worst.
+
+24. Layout
+----------
+
+The five core blocks were drawn by the gdstk scripts in `layout/` and signed
+off one by one (`signoff run signoff/CELL.toml`). These failures were met and
+mended on the way.
+
+* LVS refused every schematic that still held its estimated wire loads,
+  because they are ideal capacitors. A drawn block's schematic carries none.
+* The DAC's trim inverter had its two-contact PMOS with contacts closer than
+  0.19 um and its poly contact 0.19 um from p+ diffusion, where Magic wants
+  0.235 um. One poly select line a row would also have carried about 74
+  times the gate area on its sidewalls against the kit's antenna limit of
+  50, so every switch gate has its own contact to a local-interconnect line.
+* The DAC step bench first read 0.737 mV for one step at slow_cold, because
+  the default tolerance leaves up to about 0.5 mV on taps read in separate
+  operating points. It now runs at reltol 1e-7. Its half step read 0.47 to
+  0.48 mV, because selecting a row moves every tap by about 0.1 mV through
+  that row's switches, so the half step is now read with the row held.
+* In the detector a met4 port line crossed a source riser and shorted s1 and
+  s2 to det_n, and the PMOS loads' well tap did not reach the supply. Pair
+  devices split into two halves lost 4% of the rise, because a 5 um device
+  carries less than half of a 10 um one in the kit's models, so the pairs are
+  drawn whole, with xm1 and xm2 outside xm3 and xm4 on a shared centroid.
+* The comparator's first layout tripped 30 to 60 mV off, with 3 fF of clock
+  coupling onto ref_n. It was redrawn as a mirror image about its centre
+  line, with the clock leaving on that line and the latch nodes evened to
+  within 0.006 fF, and its offset fell from 6.1 mV to under 0.7 mV.
+* The filter's long PMOS strips had diffusion more than 15 um from a tap,
+  which failed the latch-up rule 239 times, so every row has a tap strip
+  along its edge. Its first extraction lowered the first pole by 16%, because
+  mid_p and mid_n ran on adjacent tracks with other mirror nets. Quiet tracks
+  between them and mirrored capacitor tabs bring that to 13% at tt.
+* Magic extracts the filter's 1200 um input devices as 240 fingers, and the
+  current bench took 1.7 times as long. `layout/merge.py` merges the fingers
+  of each multi-finger schematic device back into one, keeps every
+  capacitor, and the receiver's benches use that netlist. On the noise bench
+  at fast_hot the merged netlist gave 0.462 mV against 0.466 mV for Magic's.

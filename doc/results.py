@@ -1,7 +1,8 @@
 # ============================================================================
-# results.py     Writes the README's table of results from a sign-off run
+# results.py     Writes the README's tables of results from sign-off runs
 # ============================================================================
-"""Copies the specification table of the last sign-off run into the README."""
+"""Copies the specification table, the project cases and the drawn blocks'
+verdicts of the last sign-off runs into the README."""
 
 import datetime
 import json
@@ -10,30 +11,65 @@ import subprocess
 import sys
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
+RUNS   = ROOT / "build/signoff"
 BEGIN  = "<!-- results: written by doc/results.py from the last signoff run -->"
 END    = "<!-- end of results -->"
+DRAWN  = ["balun", "dac", "detector", "filter", "comparator"]
 
 
-def main(run=ROOT / "build/signoff/lufbal"):
-    table = run / "spec/table.md"
-    report = run / "report.json"
-    if not table.exists() or not report.exists():
-        sys.exit(f"no sign-off run in {run}: run `signoff run signoff/lufbal.toml` first")
-    verdict = json.loads(report.read_text()).get("verdict", "unknown")
+class ResultsError(Exception):
+    """A run that the tables need is missing or unreadable."""
+
+
+def run(name):
+    """(verdict, finish time, specification table) of the last run of a configuration."""
+    folder = RUNS / name
+    report, table = folder / "report.json", folder / "spec/table.md"
+    if not report.exists() or not table.exists():
+        raise ResultsError(f"no sign-off run of signoff/{name}.toml in {folder}")
+    verdict = json.loads(report.read_text()).get("verdict")
+    if not verdict:
+        raise ResultsError(f"{report} gives no verdict")
     when = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
+    return verdict, when, table.read_text().strip()
+
+
+def section():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT).stdout.strip()
+    verdict, when, table = run("lufbal")
     lines = [BEGIN, "",
-             f"From `signoff run signoff/lufbal.toml` on {when:%Y-%m-%d %H:%M} UTC, at commit {commit}, "
-             f"verdict {verdict}. Every figure comes from the schematic, since no block is drawn yet; "
-             "the noise figure is a `.noise` estimate.", "",
-             table.read_text().strip(), "", END]
+             f"From `signoff run signoff/lufbal.toml` on {when:%Y-%m-%d %H:%M} UTC, at commit {commit}, verdict {verdict}. "
+             "The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's "
+             "with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test "
+             "multiplexer are simulated from their schematics, which signoff reports as 'on the schematic', and the coils "
+             "are a model off the core. The noise figure is a `.noise` estimate.", "",
+             table, ""]
+
+    verdict, when, table = run("cases")
+    lines += [f"The project cases, from `signoff run signoff/cases.toml` on {when:%Y-%m-%d %H:%M} UTC, verdict {verdict}, "
+              "use the same drawn blocks as the receiver. Their limits are the project's own.", "", table, ""]
+
+    rows = []
+    for cell in DRAWN:
+        verdict, when, _ = run(cell)
+        rows.append(f"| {cell} | `signoff/{cell}.toml` | {verdict} |")
+    lines += ["Each drawn block has a sign-off of its own, with DRC, LVS, extraction and one row on the block alone. "
+              "The verdicts of the same run are listed below.", "",
+              "| Block | Configuration | Verdict |", "|---|---|---|", *rows, "", END]
+    return "\n".join(lines)
+
+
+def main():
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:
-        sys.exit("README.md has no results markers")
+        raise ResultsError("README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
-    readme.write_text(head + "\n".join(lines) + rest.split(END, 1)[1])
+    readme.write_text(head + section() + rest.split(END, 1)[1])
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ResultsError, OSError, json.JSONDecodeError) as error:
+        sys.exit(f"results.py: {error}")

@@ -5,8 +5,9 @@ recovers a 200 kb/s wake pattern at -32 dBm from a single-ended 50 ohm input
 within 11 uA from 1.62 to 1.98 V, over -40 to 85 C, so that a sensor node's
 main radio can stay off between events. An on-chip lumped-element Marchand
 balun drives a cross-coupled subthreshold NMOS envelope detector, whose
-output is filtered and amplified by a two-stage gm-C low-pass and decided by
-a clocked comparator against a trimmed threshold. A SystemVerilog sequencer
+output is filtered and amplified by a two-stage low-pass of subthreshold
+transconductors with resistor loads, and decided by a clocked comparator
+against a trimmed threshold. A SystemVerilog sequencer
 trims that threshold to 4 mV above the idle level at power-up and at sort.
 
 ```
@@ -19,8 +20,9 @@ RF_IN --50 ohm-- balun --rf_p/rf_n-- detector --det_p/det_n-- filter --out_p/out
 
 ## 1. Results
 
-The table below is the specification table of the last sign-off run. It is
-written by `doc/results.py` from that run and is not edited by hand.
+The tables below are the specification table of the last sign-off run, the
+project cases and the drawn blocks' own verdicts. They are written by
+`doc/results.py` from those runs and are not edited by hand.
 
 <!-- results: written by doc/results.py from the last signoff run -->
 
@@ -52,50 +54,53 @@ From `signoff run signoff/lufbal.toml` on 2026-12-25 08:48 UTC, at commit 9ca40f
 
 <!-- end of results -->
 
-That run was `.ci/run` in a clean clone. The two trim rows show no figure
-because six of their 60 runs, samples 13 and 20 at each corner, stopped
-without one; the 54 measured samples reach 4.0 mV and 2 steps at worst. Rows
-that are not met, and parts of the specification not built yet, are listed
-with their reasons in `signoff/pending`.
+Rows that are not met, and parts of the specification not built yet, are
+listed with their reasons in `signoff/pending`, which CI prints.
 
 ## 2. Use
 
-Two commands do all set-up on a fresh machine of this project's kind:
+Two commands do all set-up on a fresh machine of this project's kind.
 
 | Command | What it does |
 |---|---|
-| `make receive` | Installs the Python test packages, compiles the sequencer for co-simulation and runs the receive bench at the typical corner |
-| `make test` | The same set-up, then the tests of the project's own measurements |
+| `make receive` | Installs the Python packages, compiles the sequencer for co-simulation, draws and extracts the layouts, and runs the receive bench at the typical corner |
+| `make test` | Installs the Python packages and compiles the sequencer, then runs the tests of the project's own measurements and scripts |
 
-`make bench BENCH=NAME CORNER=slow_cold` runs any bench at one corner, and
-`make signoff` runs the whole sign-off.
+`make bench BENCH=NAME CORNER=slow_cold` runs any bench at one corner,
+`make layout` draws the five core blocks into `build/gds/`, `make signoff`
+runs the whole sign-off of the receiver, and `make crossings` runs the short
+benches at the crossings of the specification's ranges, outside CI.
 
-The project needs these tools, which the machine provides:
+The project needs these tools, which the machine provides.
 
 | Tool | Use |
 |---|---|
 | `signoff` | The sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | Every bench, with the sequencer co-simulated |
 | Icarus Verilog 13 | Compiles the sequencer for d_cosim |
-| Python 3.11 with pytest | Command benches and their tests |
+| Magic, netgen, KLayout | DRC, LVS and extraction of the drawn blocks, run by `signoff` |
+| Python 3.11 with pytest and gdstk | Layout scripts, command benches and their tests |
 
 ## 3. Files
 
+The repository is laid out as follows.
+
 | Folder | Contents |
 |---|---|
-| `cells/` | One subcircuit a file: coils, balun, detector, filter, comparator, dac, bias, testmux, and the top level `lufbal.spice` |
+| `cells/` | One subcircuit a file: coils, balun, detector, filter, comparator, dac, bias, testmux, and `lufbal.spice` with the top level and its three parts |
 | `rtl/` | The trim sequencer |
-| `benches/` | ngspice decks and the command benches (trim search, loop gain) |
-| `signoff/` | The sign-off configuration, the copy of the locked limits, and `pending` |
-| `doc/` | Design review, design notes and the results writer |
-| `tests/` | Tests of the project's own measurements |
+| `benches/` | ngspice decks and the command benches (trim search, loop gain, noise shares) |
+| `layout/` | gdstk scripts that draw the balun, DAC, detector, filter and comparator, and the finger merge of the filter's extraction |
+| `signoff/` | The receiver's sign-off configuration, the copy of the locked limits, the project cases, one configuration a drawn block, and `pending` |
+| `doc/` | Design review, design notes, crossings table, layout figures and the results writer |
+| `tests/` | Tests of the project's own measurements and scripts, and the planted faults |
 
 ## 4. Interface
 
-The analog top level `lufbal` in `cells/lufbal.spice` joins the blocks below,
-and the sequencer `rtl/lufbal_sequencer.sv` sits beside it in every
-testbench, co-simulated through `benches/sequencer.inc`. The ports of the
-whole IP are listed in the following table.
+The analog top level `lufbal` in `cells/lufbal.spice` joins the bias block
+and three parts, and the sequencer `rtl/lufbal_sequencer.sv` sits beside it
+in every testbench, co-simulated through `benches/sequencer.inc`. The ports
+of the whole IP are listed in the following table.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -109,19 +114,28 @@ whole IP are listed in the following table.
 | TRIM_CODE[7:0] | output | Latched threshold code |
 | ATEST_P, ATEST_N | analog output | Filter output in test mode |
 
-The blocks are listed in the next table with their currents at tt and 27 C,
-estimated from single-block runs with ideal bias. The current bench gives
-9.18 uA for the whole receiver.
+The three parts are the places where a testbench may reach between blocks,
+for an offset at the filter or comparator input or a meter in a bias line.
 
-| Block | File | Function | Current |
+| Part | Blocks | Joined to the next by |
+|---|---|---|
+| `lufbal_rf` | coils, balun, detector | det_p, det_n |
+| `lufbal_channel` | filter, testmux | out_p, out_n, vcm |
+| `lufbal_decide` | comparator, dac | ref_p and ref_n inside |
+
+The blocks are listed in the next table with their design currents at tt and
+27 C. The supply-current row of the results gives the whole receiver's
+current from a transient.
+
+| Block | File | Function | Design current |
 |---|---|---|---|
 | coils | `cells/coils.spice` | Coupled-coil model, Ls 3.41 nH, k 0.302, Q 10, off the core | 0 |
 | balun | `cells/balun.spice` | MIM capacitors, loss-compensating shunts, 250 ohm terminations, ret bypass | 0 |
-| detector | `cells/detector.spice` | Cross-coupled pair, replica pair, loads, gate bias, RF-shunt tie | 1.75 uA |
-| filter | `cells/filter.spice` | Two gm-C stages with common-mode feedback, 26 dB, 146 kHz | 5.2 uA |
+| detector | `cells/detector.spice` | Cross-coupled pair at 0.6 uA a device, replica pair, strong-inversion loads, gate bias, RF-shunt tie | 3.3 uA |
+| filter | `cells/filter.spice` | Two resistor-loaded stages, the second with common-mode feedback, 26 dB, 145 kHz | 4.7 uA |
 | comparator | `cells/comparator.spice` | Two degenerated pairs, precharged latch, output register | 1.0 uA |
 | dac | `cells/dac.spice` | Folded 256-unit high_po string, 272 switches, half step | 0.5 uA |
-| bias | `cells/bias.spice` | Beta multiplier, start-up, PTAT and compensated currents | 0.6 uA |
+| bias | `cells/bias.spice` | Beta multiplier, start-up, PTAT and compensated currents | 0.9 uA |
 | testmux | `cells/testmux.spice` | Transmission gates to the test pins | 0 |
 
 The sequencer's own current is not in the supply-current figure, which is
@@ -129,20 +143,4 @@ taken from the transistors alone.
 
 ## 5. Bench times
 
-The times below are the wall times of each bench's run at tt in the sign-off
-run of the results table, on this project's 8-core machine with eight runs
-in parallel, so each is close to its CPU time.
-
-| Bench | Form | Time at tt |
-|---|---|---|
-| `receive` | deck with the co-simulated sequencer | 1058 s |
-| `trim` | command, one sample | 171 s |
-| `startup` | deck | 163 s |
-| `current` | deck with the co-simulated sequencer | 149 s |
-| `stability` | command, three loops | 17 s |
-| `noise` | deck, `.noise` | 3 s |
-| `balun` | deck, AC, one sample | about 1 s |
-| `match` | deck, AC | about 1 s |
-
-The whole `signoff run` took 27 minutes here, and 31 minutes in the run of the results table,, most of it the 60 trim samples and
-the three receive runs.
+BENCH_TIMES
