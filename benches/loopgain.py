@@ -57,6 +57,30 @@ def break_loop(netlist, subcircuit, node, pins, probe="loop"):
     return "\n".join(lines[:end] + probe_lines + lines[end:])
 
 
+def gate_pins(netlist, subcircuit, node):
+    """(instance, 1) for every MOSFET of subcircuit whose gate, and neither drain nor source, is on node.
+
+    An extracted netlist names its devices anew, so a loop closed at a
+    mirror's gate line is found by its nets: the gates that the driving
+    diode feeds, without the diode itself.
+    """
+    lines = netlist.split("\n")
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"(?i)\.subckt\s+{re.escape(subcircuit)}\s", line)), None)
+    if start is None:
+        raise LoopError(f"no subcircuit {subcircuit}")
+    pins = []
+    for line in lines[start + 1:]:
+        if re.match(r"(?i)\.ends\b", line):
+            break
+        words = line.split()
+        if len(words) > 5 and re.search(r"(?i)__[np]fet", words[5]) and words[2] == node and node not in (words[1], words[3]):
+            pins.append((words[0], 1))
+    if not pins:
+        raise LoopError(f"no gate of {subcircuit} on {node} outside its diode")
+    return pins
+
+
 # ============================================================================
 # Loop gain
 # ============================================================================

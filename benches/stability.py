@@ -14,9 +14,10 @@ import loopgain
 # Loops
 # ============================================================================
 # Each loop is broken at the gate line that closes it, with the driving
-# diode on one side and the mirrored gates on the other.
+# diode on one side and the mirrored gates on the other. The filter is drawn,
+# so its gates are found by their nets in the extraction.
 LOOPS = {
-    "cmfb_stage2": ("filter", "cmfb2", [("xmn2", 1)]),
+    "cmfb_stage2": ("filter", "cmfb2", "gates"),
     "reference":   ("bias", "pgate", [("xmp11", 1), ("xmp12", 1)]),
 }
 PATHS = {"filter": "xdut.xchannel.xflt", "bias": "xdut.xbias"}
@@ -45,6 +46,8 @@ cdout    dout   0      5f
 
 def run(name, netlist, header, folder, voltage, current):
     subcircuit, node, pins = LOOPS[name]
+    if pins == "gates":
+        pins = loopgain.gate_pins(netlist, subcircuit, node)
     broken = loopgain.break_loop(netlist, subcircuit, node, pins)
     path = PATHS[subcircuit]
     data = folder / f"{name}_{voltage}{current}.txt"

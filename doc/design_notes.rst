@@ -359,3 +359,39 @@ mended on the way.
   of each multi-finger schematic device back into one, keeps every
   capacitor, and the receiver's benches use that netlist. On the noise bench
   at fast_hot the merged netlist gave 0.462 mV against 0.466 mV for Magic's.
+
+25. Threshold after a move of supply or temperature
+---------------------------------------------------
+
+The supply-step case first moved the threshold of a part trimmed at 1.8 V
+by -5 mV at 1.62 V, and trimming at 1.62 V moved it by +5 mV at 1.8 V, while
+an operating point showed the idle level and the DAC's reference moving by
+under 0.4 mV. Most of that was the register fault of note 22, whose late
+decisions the threshold searches read as the previous one. With the register
+mended, the case meets its rows at the nominal sample at every corner, and
+so does the case that trims at 27 C and moves to -40 and 85 C.
+
+With mismatch, the comparator still moves. A ramp through tt sample 1 put
+its offset at about 85 mV at its input, and that offset grew by 9.4 mV from
+1.8 to 1.62 V, while the same ramp without mismatch moved by 0.3 mV. The
+offset comes from the latch's load and copy mirror (w=1, l=4, in weak
+inversion), whose current mismatch the degenerated pairs' gain of 0.11 at
+the sum nodes multiplies about nine times, some 22 mV sigma in all. Copies
+of four times the area (w=2, l=8) brought sample 1 to 54 mV and its supply
+move to 7.8 mV. A strong-inversion mirror is the next step. The trim
+absorbs the offset itself, at the cost of up to 60 codes of the DAC's range.
+
+26. Drawn comparator at slow_cold
+---------------------------------
+
+With the comparator drawn and extracted, its own decision bench got 2 of 6
+decisions wrong at slow_cold within 0.5 mV of its trip point, and none at tt
+or fast_hot, where its schematic got none wrong. The schematic with only the
+13 extracted capacitors on latch_p and latch_n added gets the same 2 wrong,
+and any one group of them gets 1, so the latch itself has no margin at
+slow_cold. In the receiver's sign-off run at commit 7707a3b the receive bench
+at slow_cold then saw DOUT rise once in silence, and at slow_cold the trim
+reached 4.2 mV and 3 steps in sample 18 while samples 12 and 17 found a
+falling step in their threshold searches. The receive bench at slow_cold had
+decided correctly with the schematic comparator (silence 0, rise 10.5 mV).
+The latch is not yet redesigned.

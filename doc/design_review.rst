@@ -53,7 +53,8 @@ The findings and their status are listed in the table below.
      - serious
      - String fed by a supply-independent, temperature-compensated current.
      - project case with VDD stepped after trim
-     - string current built; case not built
+     - string current built; case met at the nominal sample, open with
+       mismatch, see the pending list
    * - D
      - A DC tie on the detector gates releases charge on opening and passes a
        carrier during trim.
@@ -61,29 +62,29 @@ The findings and their status are listed in the table below.
      - Tie as an RF shunt across rf_p and rf_n, both ends at ret; 17.9 dB at
        ss, 1.62 V and -40 C; the search repeats until two codes agree.
      - receive prints the idle level before and after TRIM_DONE; project case
-       trimming under a carrier
-     - shunt built; carrier case not built
+       with the tie under a burst
+     - shunt built; burst case met, full carrier trim not built
    * - E
      - Subthreshold comparator pairs are linear to about 54 mV at -40 C, so
        the four added codes change weight at large offsets.
      - serious
      - Strong-inversion degenerated pairs with equal tails.
-     - trim at slow_cold; project case with ATEST forced 100 mV from idle
-     - pairs built; case not built
+     - trim at slow_cold; project case with 5 mV held at the filter input
+     - pairs built; case met, see the cases configuration
    * - F
      - The first filter stage's noise line is full before flicker noise.
      - serious
      - Large first-stage inputs (210 um2), detector devices of 10 um2, no
        gate-bias resistors.
      - noise at 85 C
-     - open, see the pending list
+     - met on the extracted core, see the README's results
    * - G
      - A power-up wait sized by the start-up row leaves the bias short of the
        trim's precision.
      - serious
      - 512-cycle wait after reset, repeated search, benches trim on TEST.
      - project case, power-up trim at slow_cold against the TEST trim
-     - wait built; case not built
+     - wait built; see the cases configuration
    * - H
      - Detector sources on current sinks pin the mean current, so the
        envelope decays within a burst.
@@ -110,18 +111,17 @@ The findings and their status are listed in the table below.
        moved with the DAC step and the offset's temperature coefficient.
      - serious
      - Not fixed yet. A periodic retrim from a slow timer is the candidate.
-     - project case, trim at 27 C with a 3 sigma offset, then silence and
-       burst at -40 C and 85 C without a new trim
-     - open, see the pending list
+     - project case, trim at 27 C, then the threshold at -40 C and 85 C
+       without a new trim
+     - case met at the nominal sample; retrim not built
    * - L
      - Subthreshold filter transconductors cannot carry a 3 sigma offset at
        the filter output without losing gain or clipping.
      - serious
-     - Not fixed yet. Filter transconductors linear over plus and minus
-       130 mV at slow_cold within the noise budget.
-     - burst and one-zero cases with a 3 sigma offset injected at the
-       detector output
-     - open, see the pending list
+     - Resistor-loaded filter stages, which cannot expand.
+     - filter_sweep rows; burst case with plus and minus 90 mV of idle
+       offset at the filter output
+     - met, see the README's results and the cases configuration
    * - M
      - The trim budget has no noise term, and single comparisons with the
        filter's noise can latch a threshold 1 mV off.

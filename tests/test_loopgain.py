@@ -139,3 +139,38 @@ def test_break_in_missing_subcircuit_or_instance_fails():
         loopgain.break_loop(NETLIST, "nokit_amp", "gate", [("xm1", 1)])
     with pytest.raises(loopgain.LoopError):
         loopgain.break_loop(NETLIST, "amp", "gate", [("xm9", 1)])
+
+# ============================================================================
+# Gates found by their nets
+# ============================================================================
+
+EXTRACTED = """
+.subckt filter a b vss
+X7 bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+X3 a bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6
+C1 bias vss 1e-15
+X9 b bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6
+.ends filter
+.subckt other bias vss
+X1 out bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends other
+"""
+
+
+def test_gates_on_the_line_are_found_without_the_diode():
+    assert loopgain.gate_pins(EXTRACTED, "filter", "bias") == [("X3", 1), ("X9", 1)]
+
+
+def test_found_gates_break_the_loop():
+    broken = loopgain.break_loop(EXTRACTED, "filter", "bias", loopgain.gate_pins(EXTRACTED, "filter", "bias"))
+    assert "X3 a bias__load vss vss" in broken and "X7 bias bias vss vss" in broken
+
+
+def test_a_line_with_no_gates_fails():
+    with pytest.raises(loopgain.LoopError):
+        loopgain.gate_pins(EXTRACTED, "filter", "nothing")
+
+
+def test_a_missing_subcircuit_fails():
+    with pytest.raises(loopgain.LoopError):
+        loopgain.gate_pins(EXTRACTED, "comparator", "bias")
