@@ -389,7 +389,7 @@ decisions wrong at slow_cold within 0.5 mV of its trip point, and none at tt
 or fast_hot, where its schematic got none wrong. The schematic with only the
 13 extracted capacitors on latch_p and latch_n added gets the same 2 wrong,
 and any one group of them gets 1, so the latch itself has no margin at
-slow_cold. In the receiver's sign-off run at commit 7707a3b the receive bench
+slow_cold. In the receiver's sign-off run at commit 2c80557 the receive bench
 at slow_cold then saw DOUT rise once in silence, and at slow_cold the trim
 reached 4.2 mV and 3 steps in sample 18 while samples 12 and 17 found a
 falling step in their threshold searches. The receive bench at slow_cold had

@@ -26,23 +26,23 @@ project cases and the drawn blocks' own verdicts. They are written by
 
 <!-- results: written by doc/results.py from the last signoff run -->
 
-From `signoff run signoff/lufbal.toml` on 2026-12-25 08:48 UTC, at commit 9ca40f3, verdict OPEN. Every figure comes from the schematic, since no block is drawn yet; the noise figure is a `.noise` estimate.
+From `signoff run signoff/lufbal.toml` on 2026-12-25 14:48 UTC, at commit 296d536, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff reports as 'on the schematic', and the coils are a model off the core. The noise figure is a `.noise` estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Trim, then silence decides 0 and a 3 us burst at -32 dBm decides 1 (schematic, typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Trim, then silence decides 0 and a 3 us burst at -32 dBm decides 1 (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Filter output rise over a 3 us burst at -32 dBm (schematic) | at least 8 | 13.858 | mV | slow_cold | 13.858 | 15.986 | met on the schematic |
-| Total supply current, receiving, from a transient (transistors) | at most 11 | 9.1821 | uA | tt | 9.1821 | 9.1821 | met on the schematic |
-| Balun amplitude imbalance at 2.45 GHz, detector load, capacitor mismatch | at most 0.5 | 0.14079 | dB | slow_cold sample 9 | 0.00018227 | 0.14079 | met on the schematic |
-| Balun phase imbalance from 180 deg at 2.45 GHz, detector load, capacitor mismatch | at most 5 | 0.78357 | deg | fast_hot sample 1 | 0.0095272 | 0.78357 | met on the schematic |
-| Input S11 at 2.45 GHz, 50 ohm source (extracted core once drawn) | at most -8 | -14.415 | dB | fast_hot | -21.202 | -14.415 | met on the schematic |
-| Input S11 at 2.45 GHz, stretch goal | at most -12 | -14.415 | dB | fast_hot | -21.202 | -14.415 | met on the schematic (stretch) |
+| Trim, then silence decides 0 and a 3 us burst at -32 dBm decides 1 (schematic) | at least 1 | 0 |  | slow_cold | 0 | 1 | missed on the schematic |
+| Filter output rise over a 3 us burst at -32 dBm (schematic) | at least 8 | 9.9517 | mV | slow_cold | 9.9517 | 11.039 | met on the schematic |
+| Total supply current, receiving, from a transient (transistors) | at most 11 | 10.702 | uA | tt | 10.702 | 10.702 | met on the schematic |
+| Balun amplitude imbalance at 2.45 GHz, detector load, capacitor mismatch | at most 0.5 | 0.15847 | dB | tt sample 12 | 0.00088764 | 0.15847 | met on the schematic |
+| Balun phase imbalance from 180 deg at 2.45 GHz, detector load, capacitor mismatch | at most 5 | 1.1185 | deg | fast_hot sample 12 | 0.00053529 | 1.1185 | met on the schematic |
+| Input S11 at 2.45 GHz, 50 ohm source (extracted core once drawn) | at most -8 | -15.494 | dB | fast_hot | -20.047 | -15.494 | met on the schematic |
+| Input S11 at 2.45 GHz, stretch goal | at most -12 | -15.494 | dB | fast_hot | -20.047 | -15.494 | met on the schematic (stretch) |
 | Magnitude of trimmed threshold less idle level less 4 mV, at the comparator input (schematic) | at most 1.5 |  | mV |  |  |  | not measured |
 | Magnitude of sequencer code less swept best code | at most 1 |  | steps |  |  |  | not measured |
-| Noise at the comparator input, 1 kHz to 10 MHz, 85 C (.noise estimate) | at most 0.5 | 1.2485 | mV | fast_hot temp=85 | 1.1235 | 1.2485 | missed on the schematic |
-| Least phase margin over every feedback loop in the receiver | at least 45 | 57.39 | deg | fast_hot | 57.39 | 60.78 | met on the schematic |
-| Supply ramp to every bias current within 10% of its final value | at most 50 | 19.975 | us | slow_cold | 9.5 | 19.975 | met on the schematic |
+| Noise at the comparator input, 1 kHz to 10 MHz, 85 C (.noise estimate) | at most 0.5 | 0.46174 | mV | fast_hot temp=85 | 0.413 | 0.46174 | met on the schematic |
+| Least phase margin over every feedback loop in the receiver | at least 45 | 78.79 | deg | fast_hot | 78.79 | 80.25 | met on the schematic |
+| Supply ramp to every bias current within 10% of its final value | at most 50 | 20 | us | slow_cold | 9.475 | 20 | met on the schematic |
 | 12-bit patterns recovered of 1000 at -32 dBm (model, this corner's block parameters) | at least 99 |  | % |  |  |  | not measured |
 | Least input power with 99% of patterns recovered (model), stretch goal | at most -35 |  | dBm |  |  |  | not measured (stretch) |
 | Model detector output at -32 dBm against transistors, magnitude | at most 15 |  | % |  |  |  | not measured |
@@ -51,6 +51,33 @@ From `signoff run signoff/lufbal.toml` on 2026-12-25 08:48 UTC, at commit 9ca40f
 | Routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Filter small-signal gain change over plus and minus 100 mV of output offset (schematic) | at most 15 | 9.2687 | % | slow_cold | 4.3994 | 9.2687 | met on the schematic |
+| Filter pole shift over plus and minus 100 mV of output offset, either pole (schematic) | at most 15 | 0.4354 | % | fast_hot | 0.1816 | 0.4354 | met on the schematic |
+
+The project cases, from `signoff run signoff/cases.toml` on 2026-12-25 14:50 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Project case: with the tie on, a 3 us burst at -32 dBm moves the filter output by less than half a DAC step, over the burst and 1 us after it | at most 0.5 | 0.37928 | mV | slow_cold | 0.070189 | 0.37928 | met on the schematic |
+| Project case: burst rise at -32 dBm over 3 us with a detector offset held for +90 mV idle at the filter output | at least 8 | 9.0338 | mV | slow_cold | 9.0338 | 10.381 | met on the schematic |
+| Project case: burst rise at -32 dBm over 3 us with a detector offset held for -90 mV idle at the filter output | at least 8 | 9.1246 | mV | slow_cold | 9.1246 | 10.525 | met on the schematic |
+| Project case: threshold error after a trim with plus 5 mV held at the filter input (about 100 mV at its output) | at most 1.5 | 0.5469 | mV | fast_hot | 0.2031 | 0.5469 | met on the schematic |
+| Project case: threshold error after a trim with minus 5 mV held at the filter input | at most 1.5 | 0.8281 | mV | slow_cold | 0.2344 | 0.8281 | met on the schematic |
+| Project case: threshold error at 1.62 V with the code trimmed at 1.8 V | at most 1.5 | 0.5781 | mV | fast_hot | 0.2656 | 0.5781 | met on the schematic |
+| Project case: threshold error at 1.98 V with the code trimmed at 1.8 V | at most 1.5 | 0.6406 | mV | slow_cold | 0.2031 | 0.6406 | met on the schematic |
+| Project case: threshold error at -40 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.5469 | mV | tt | 0.5469 | 0.5469 | met on the schematic |
+| Project case: threshold error at 85 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.4219 | mV | tt | 0.4219 | 0.4219 | met on the schematic |
+| Project case: code of a power-up trim from a supply ramp less the TEST trim's code | at most 1 | 0 | steps | slow_cold | 0 | 0 | met on the schematic |
+
+Each drawn block has a sign-off of its own, with DRC, LVS, extraction and one row on the block alone. The verdicts of the same run are listed below.
+
+| Block | Configuration | Verdict |
+|---|---|---|
+| balun | `signoff/balun.toml` | PASS |
+| dac | `signoff/dac.toml` | PASS |
+| detector | `signoff/detector.toml` | PASS |
+| filter | `signoff/filter.toml` | PASS |
+| comparator | `signoff/comparator.toml` | OPEN |
 
 <!-- end of results -->
 
@@ -143,4 +170,23 @@ taken from the transistors alone.
 
 ## 5. Bench times
 
-BENCH_TIMES
+The times below are wall times from the receiver's sign-off run at commit
+2c80557, whose cells and layouts are those of this landing, on this
+project's 8-core machine while other simulations shared it (load average
+near 16), so they are longer than each run's CPU time.
+
+| Bench | Form | Time |
+|---|---|---|
+| `receive` | deck with the co-simulated sequencer | about 27 min a corner |
+| `trim` | command, one sample | 3.0 min median, 6.6 min at most |
+| `current` | deck with the co-simulated sequencer | 4.9 min |
+| `startup` | deck | up to 3.2 min |
+| `filter_sweep` | deck, DC and AC | under 1 min |
+| `noise` | deck, `.noise` | 3 s |
+| `stability` | command, two loops | a few seconds |
+| `balun`, `match` | deck, AC | about 1 s a run |
+
+That run of `signoff run signoff/lufbal.toml` took 40 minutes. CI runs the
+seven configurations side by side, and the whole `.ci/run` of the results
+tables took 53 minutes on a clean clone, against the 30 minutes that CI aims
+at. The trim's 60 samples and the three receive runs take most of it.
