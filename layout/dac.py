@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import rect, stack, via1  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 ROWS    = 16
 COLUMNS = 16
@@ -392,10 +391,5 @@ def draw(schematic):
     return library
 
 
-def main():
-    output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/dac.gds"
-    kit.write(draw(ROOT / "cells/dac.spice"), output)
-
-
 if __name__ == "__main__":
-    main()
+    kit.main(draw, "dac")

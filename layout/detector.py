@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import rect, stack  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # ============================================================================
 # Floor plan
@@ -367,10 +366,5 @@ def bank_bottom(devices, head_top):
     return head_top - 2 * kit.HEAD_LENGTH - max(lengths) - 0.1
 
 
-def main():
-    output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/detector.gds"
-    kit.write(draw(ROOT / "cells/detector.spice"), output)
-
-
 if __name__ == "__main__":
-    main()
+    kit.main(draw, "detector")

@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import rect  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # ============================================================================
 # Floor plan
@@ -415,10 +414,5 @@ def draw(schematic):
     return library
 
 
-def main():
-    output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/filter.gds"
-    kit.write(draw(ROOT / "cells/filter.spice"), output)
-
-
 if __name__ == "__main__":
-    main()
+    kit.main(draw, "filter")

@@ -4,6 +4,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import gdstk
@@ -340,14 +341,7 @@ def well_tap(cell, box, metal=True):
     Without metal it stops at li, so met1 wires may cross it.
     """
     rect(cell, "nwell", *grow(box, 0.18))
-    rect(cell, "tap", *box)
-    rect(cell, "nsdm", *grow(box, TAP_PSDM_ENCLOSURE))
-    cut_array(cell, "licon", box, 0.17, 0.17, TAP_CONTACT_ENCLOSURE)
-    li = rect(cell, "li", *box)
-    if not metal:
-        return li
-    cut_array(cell, "mcon", box, 0.17, 0.19, TAP_CONTACT_ENCLOSURE)
-    return rect(cell, "met1", *box)
+    return tap_contacts(cell, box, "nsdm", metal)
 
 
 def substrate_tap(cell, box, metal=True):
@@ -355,8 +349,13 @@ def substrate_tap(cell, box, metal=True):
 
     Without metal it stops at li, so met1 wires may cross it.
     """
+    return tap_contacts(cell, box, "psdm", metal)
+
+
+def tap_contacts(cell, box, implant, metal):
+    """Tap diffusion over box with its implant, contacts up to li, and on to met1 with metal."""
     rect(cell, "tap", *box)
-    rect(cell, "psdm", *grow(box, TAP_PSDM_ENCLOSURE))
+    rect(cell, implant, *grow(box, TAP_PSDM_ENCLOSURE))
     cut_array(cell, "licon", box, 0.17, 0.17, TAP_CONTACT_ENCLOSURE)
     li = rect(cell, "li", *box)
     if not metal:
@@ -476,3 +475,10 @@ def write(library, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
+
+
+def main(draw, cell):
+    """Draws cell from its schematic into the GDS named on the command line, or build/gds/CELL.gds."""
+    root = Path(__file__).resolve().parent.parent
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else root / f"build/gds/{cell}.gds"
+    write(draw(root / f"cells/{cell}.spice"), output)
