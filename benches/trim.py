@@ -172,6 +172,7 @@ class Searches:
 
     def __init__(self, session, vdd):
         self.session, self.vdd, self.runs, self.time = session, vdd, 0, None
+        self.deck_vdd = vdd
 
     def force(self, code, offset_mv):
         row, column = trimsearch.selects(code)
@@ -205,13 +206,14 @@ class Searches:
     def move(self, supply=None, temperature=None, settle=20e-6):
         """A supply step within the held transient, or a new temperature from a fresh one.
 
-        A temperature takes a reset, which also drops every alter, and then a
-        new transient. The mismatch sample survives the reset.
+        A temperature takes a reset, which also drops every alter, and so
+        returns the supply to the deck's, and then a new transient. The
+        mismatch sample survives the reset.
         """
         if temperature is not None:
             self.session.command("reset")
             self.session.command(f"option temp = {temperature}")
-            self.time = None
+            self.vdd, self.time = self.deck_vdd, None
         if supply is not None:
             self.vdd = supply
             self.session.command(f"alter vsupply dc = {supply}")

@@ -63,3 +63,31 @@ def test_power_up_ramps_the_supply_and_delays_the_clock():
     fixture = trim.blocks(supply=trim.RAMP.format(vdd=1.62), clock_start=trim.RAMP_TIME)
     assert "vsupply  vdd      0        pwl(0 0 10u 1.62)" in fixture
     assert f"pulse(0 {{vdd}} {trim.RAMP_TIME}" in fixture
+
+# ============================================================================
+# Moves in the held session
+# ============================================================================
+
+class Recorder:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def test_a_temperature_after_a_supply_step_returns_to_the_deck_supply():
+    session = Recorder()
+    searches = trim.Searches(session, 1.8)
+    searches.move(supply=1.62)
+    assert searches.vdd == 1.62
+    searches.move(temperature=85)
+    assert searches.vdd == 1.8 and searches.time is None
+    assert session.commands[-2:] == ["reset", "option temp = 85"]
+
+
+def test_a_supply_step_alters_supply_and_clock_alike():
+    session = Recorder()
+    trim.Searches(session, 1.8).move(supply=1.98)
+    assert session.commands[0] == "alter vsupply dc = 1.98"
+    assert session.commands[1].startswith("alter @vclock[pulse] = [ 0 1.98 0 ")
