@@ -48,11 +48,14 @@ xload_n       sum_n      sum_n      vss        vss sky130_fd_pr__nfet_01v8 w=1  
 * copies of the pairs' currents discharge them together, the difference
 * integrates, and the PMOS pair regenerates once the nodes fall by its
 * threshold. The pairs give only about 0.8 nA a mV, so a latch released at
-* its balance point was decided by switch charge instead.
+* its balance point was decided by switch charge instead. The pair has a low
+* threshold, because at slow_cold a standard PMOS began to regenerate only
+* when the nodes reached the inverters' trip point, and decisions near the
+* threshold then alternated.
 xcopy_p       latch_p    sum_p      vss        vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58 ps=2.58 $ copies xload_p
 xcopy_n       latch_n    sum_n      vss        vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58 ps=2.58 $ copies xload_n
-xcross_p      latch_p    latch_n    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regeneration
-xcross_n      latch_n    latch_p    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xcross_p
+xcross_p      latch_p    latch_n    vdd        vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, regenerates before the inverters trip at slow_cold
+xcross_n      latch_n    latch_p    vdd        vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xcross_p
 xprecharge_p  latch_p    clk        vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while clk is low
 xprecharge_n  latch_n    clk        vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xprecharge_p
 

@@ -46,6 +46,7 @@ LOAD_PITCH  = 3.0
 # Latch, mirrored: (name, x, gate side), the right half only. The cross
 # pair's gate contacts face each other and reach the opposite drains by
 # short jumpers, so each latch node keeps to its own half of one track.
+# One low-threshold implant covers both cross devices.
 LATCH_PMOS  = [("xcross_p", 1.6, -1), ("xprecharge_p", 4.3, 1), ("xset_p", 7.6, 1)]
 LATCH_NMOS  = [("xcopy_p", 2.5, 1), ("xset_n", 6.0, 1)]
 LATCH_GAP   = 1.8           # latch PMOS drain ends to the first track, room for the jumpers
@@ -447,6 +448,8 @@ def draw(schematic):
             cross_pads[MIRROR[name]] = row.place(MIRROR[name], -x, -side, gate_stub=not crossed)[0]
             cross_pads[name] = row.place(name, x, side, gate_stub=not crossed)[0]
     cross_jumpers(cell, cross_pads["xcross_n"], cross_pads["xcross_p"], LATCH_PMOS[0][1], p_y)
+    reach_x = LATCH_PMOS[0][1] + cross["w"] / 2 + 0.4
+    rect(cell, "lvtn", -reach_x, p_y - cross["l"] / 2 - 0.4, reach_x, p_y + cross["l"] / 2 + 0.4)
     span = max(latch_p.right, latch_n.right)
     row_implant(cell, "pfet", -span, span, latch_p.extent[0] - 0.2, latch_p.extent[1] + 0.2)
     strip = tap_strip(cell, "pfet", -span, span, latch_p.extent[1] + 0.6, latch_p.sources, "vdd")

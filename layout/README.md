@@ -44,7 +44,7 @@ Every transistor is drawn turned, with its gate along x and its gate contact bes
 
 Everything from the tails to the latch is a mirror image about the block's centre line. The filter pair takes the outer places of its row and the threshold pair the inner ones, so the two pairs share a centroid, and each input device drives the sum node of its own half: sum_n and everything that hangs on it lie on the left, sum_p and its partners on the right. The tails follow the same order, with the reference diode in the middle, and the latch puts latch_n on the left and latch_p on the right. Mirror nets therefore share one track, and their risers stand at mirror places. The degeneration resistors are split into ten pieces each and stand in two mirrored halves beside the input rows. Each half holds five pieces of each resistor and a dummy, and the halves meet through a track under them.
 
-The cross pair's gates face each other and reach the opposite drains by two short jumpers, latch_p's on met2 and latch_n's on met3. That crossing is the only place where the two latch nodes differ. On nodes of about 5 fF of wiring, each 0.025 to 0.03 fF of imbalance moved the extracted trip point by about 1 mV, so latch_p carries a dangling met1 stub of 2.55 um that brings the extracted nodes to within 0.01 fF of each other. Before the stub the extracted trip point lay 6.1 mV from the DAC's threshold at tt. With it, the `decide` bench finds it within 0.7 mV at all three corners. The clock's track is the lowest in the latch channel, so its riser leaves on the centre line below every latch track.
+The cross pair's gates face each other and reach the opposite drains by two short jumpers, latch_p's on met2 and latch_n's on met3. That crossing is the only place where the two latch nodes differ. On nodes of about 5 fF of wiring, each 0.025 to 0.03 fF of imbalance moved the extracted trip point by about 1 mV, so latch_p carries a dangling met1 stub of 2.55 um that brings the extracted nodes to within 0.01 fF of each other. Before the stub the extracted trip point lay 6.1 mV from the DAC's threshold at tt. With it, the `decide` bench finds it within 0.7 mV at all three corners. The cross devices are low-threshold PMOS, 1 um long, under one lvtn implant that covers both. The clock's track is the lowest in the latch channel, so its riser leaves on the centre line below every latch track.
 
 Ports are on met3 at the edges: out_p, out_n, ref_n, ref_p, ibias and vdd at the top, and clk, dout and vss at the bottom.
 
