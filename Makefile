@@ -86,3 +86,17 @@ CROSSINGS := signoff/crossings/crossings.toml
 crossings: layout
 	signoff run $(CROSSINGS) -j $(JOBS); status=$$?; \
 	$(PYTHON) doc/crossings.py $(CROSSINGS) build/signoff/crossings doc/crossings.rst && exit $$status
+
+# ============================================================================
+# Trim under a carrier
+# ============================================================================
+# The trim under a -32 dBm carrier takes over an hour, so it stays out of CI. A
+# missed row still writes the result, and the target then fails with the
+# run's status.
+CARRIER := signoff/carrier/carrier.toml
+
+.PHONY: carrier-trim
+
+carrier-trim: rtl layout
+	signoff run $(CARRIER); status=$$?; \
+	$(PYTHON) doc/carrier_trim.py $(CARRIER) build/signoff/carrier doc/carrier_trim.rst && exit $$status

@@ -34,7 +34,7 @@ vmarkfine markfine 0       pulse(0 1 0 5n 5n 5n {{period}})
 rmarkfine markfine 0       1meg
 vmarkwide markwide 0       pulse(0 1 20n 10n 10n 10n {{period}})
 rmarkwide markwide 0       1meg
-rsource  rf_in    0        50
+{source}
 
 xbias    ibias_det ibias_flt ibias_cmp istring vdd 0 bias
 xrf      rf_in det_p det_n tie ibias_det vdd 0 lufbal_rf
@@ -58,6 +58,7 @@ TEST_TRIM = """
 vreset   rst_n    0        pwl(0 0 1u 0 1.002u {vdd})
 vtest    test     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
 """
+TEST_FALL = 2e-6
 POWER_UP_TRIM = """
 vreset   rst_n    vdd      0
 vtest    test     0        0
@@ -91,6 +92,36 @@ vtrim    trim     0        0
 {selects}
 """
 
+# ============================================================================
+# RF source
+# ============================================================================
+# The source is the receive bench's, 50 ohm at rf_in, idle or with a
+# continuous carrier from the fall of TEST until TRIM_DONE stops the run. The
+# idle level is read before the carrier starts, so it still shows the
+# mismatch sample. The maximum step stays at 25 ns, because the truncation
+# error of the balun's coils and capacitors sets about eight steps a carrier
+# cycle while the carrier runs (2 us pilot at tt) and none before it.
+IDLE_SOURCE = "rsource  rf_in    0        50"
+CARRIER_SOURCE = """
+vcarrier  carrier  0       sin(0 1 {frequency:g})
+venvelope envelope 0       pwl(0 0 {start:g} 0 {ramp_end:g} 1)
+bsource   source   0       v = {emf:.6g} * v(carrier) * v(envelope)
+rsource   source   rf_in   50
+"""
+CARRIER_HZ  = 2.45e9
+CARRIER_DBM = -32.0
+SOURCE_OHM  = 50.0
+
+
+def carrier_emf(power_dbm):
+    """Peak open-circuit voltage of a 50 ohm source that offers power_dbm."""
+    return 2 * (2 * SOURCE_OHM * 1e-3 * 10 ** (power_dbm / 10)) ** 0.5
+
+
+def carrier_source(power_dbm=CARRIER_DBM, start=TEST_FALL):
+    return CARRIER_SOURCE.format(frequency=CARRIER_HZ, start=start, ramp_end=start + 5e-9, emf=carrier_emf(power_dbm))
+
+
 ROWS    = [f"row{index}" for index in range(16)]
 COLUMNS = [f"col{index}" for index in range(16)]
 
@@ -99,13 +130,13 @@ def deck(header, netlist, fixture):
     return "\n".join(["* trim search", header, netlist, fixture, ".end"])
 
 
-def blocks(filter_offset_mv=0.0, supply="{vdd}", clock_start=0):
+def blocks(filter_offset_mv=0.0, supply="{vdd}", clock_start=0, source=IDLE_SOURCE):
     return BLOCKS.format(top=ROOT / "cells/lufbal.spice", period=PERIOD, rows=" ".join(ROWS), columns=" ".join(COLUMNS),
                          supply=supply, clock_start=clock_start, filter_offset_half=filter_offset_mv * 0.5e-3,
-                         filter_offset_low=-filter_offset_mv * 0.5e-3)
+                         filter_offset_low=-filter_offset_mv * 0.5e-3, source=source.strip())
 
 
-def sequenced(folder, vdd, filter_offset_mv=0.0, power_up=False):
+def sequenced(folder, vdd, filter_offset_mv=0.0, power_up=False, carrier=False):
     # ngspice lowers the case of sim_args, so the module is reached by a link.
     link = folder / "sequencer.vvp"
     link.unlink(missing_ok=True)
@@ -119,7 +150,8 @@ def sequenced(folder, vdd, filter_offset_mv=0.0, power_up=False):
         controls, supply, start, stop, idle = POWER_UP_TRIM, RAMP.format(vdd=vdd), RAMP_TIME, 640 * PERIOD, ("250u", "300u")
     else:
         controls, supply, start, stop, idle = TEST_TRIM.format(vdd="{vdd}"), "{vdd}", 0, 96 * PERIOD, ("1.2u", "1.9u")
-    return sequencer + blocks(filter_offset_mv, supply, start) + SEQUENCED.format(
+    source = carrier_source() if carrier else IDLE_SOURCE
+    return sequencer + blocks(filter_offset_mv, supply, start, source) + SEQUENCED.format(
         controls=controls, columns_down=" ".join(reversed(COLUMNS)), rows_down=" ".join(reversed(ROWS)),
         stop=stop, done_level=0.95 * vdd, bits=bits, idle_from=idle[0], idle_to=idle[1])
 
@@ -140,11 +172,11 @@ def values(text):
 # Runs
 # ============================================================================
 
-def trim(folder, header, netlist, vdd, filter_offset_mv=0.0, power_up=False):
+def trim(folder, header, netlist, vdd, filter_offset_mv=0.0, power_up=False, carrier=False):
     """Trim in a batch run: (latched code, idle level with the tie on, in V)."""
-    name = "power_up_run" if power_up else "trim_run"
+    name = "power_up_run" if power_up else "carrier_trim_run" if carrier else "trim_run"
     path = folder / f"{name}.sp"
-    path.write_text(deck(header, netlist, sequenced(folder, vdd, filter_offset_mv, power_up)))
+    path.write_text(deck(header, netlist, sequenced(folder, vdd, filter_offset_mv, power_up, carrier)))
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
@@ -251,7 +283,9 @@ def options(arguments=None):
     parser.add_argument("--trim-temp", type=float, help="temperature for the trim, in place of the corner's")
     parser.add_argument("--then-vdd", type=float, nargs="*", default=[], help="supplies at which the trimmed threshold is found again")
     parser.add_argument("--then-temp", type=float, nargs="*", default=[], help="temperatures at which the trimmed threshold is found again")
-    parser.add_argument("--power-up", action="store_true", help="compare a power-up trim from a supply ramp with the TEST trim")
+    runs = parser.add_mutually_exclusive_group()
+    runs.add_argument("--power-up", action="store_true", help="compare a power-up trim from a supply ramp with the TEST trim")
+    runs.add_argument("--carrier", action="store_true", help="also trim under a -32 dBm carrier and judge its code")
     return parser.parse_args(arguments)
 
 
@@ -262,6 +296,10 @@ def main():
     header = with_conditions(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(), chosen.trim_vdd, chosen.trim_temp)
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     trimmed, idle_tied = trim(folder, header, netlist, vdd, chosen.filter_offset_mv)
+    idles = [idle_tied]
+    if chosen.carrier:
+        carried, carried_idle = trim(folder, header, netlist, vdd, chosen.filter_offset_mv, carrier=True)
+        idles.append(carried_idle)
 
     if chosen.power_up:
         powered, _ = trim(folder, header, netlist, vdd, chosen.filter_offset_mv, power_up=True)
@@ -284,9 +322,15 @@ def main():
         # by up to about 0.6 mV from the operating point, while another draw
         # moves it by tens of mV.
         idle = searches.idle()
-        if abs(idle - idle_tied) > 2e-3:
-            raise trimsearch.SearchError(f"idle {idle * 1e3:.3f} mV in the searches against {idle_tied * 1e3:.3f} mV in the trim run")
-        search(searches, trimmed, idle)
+        for tied in idles:
+            if abs(idle - tied) > 2e-3:
+                raise trimsearch.SearchError(f"idle {idle * 1e3:.3f} mV in the searches against {tied * 1e3:.3f} mV in a trim run")
+        best = search(searches, trimmed, idle)
+
+        # The carrier trim's code against the best code found without one
+        if chosen.carrier:
+            carried_mv = trimsearch.threshold_offset(lambda offset: searches.decide(carried, offset))
+            print(carrier_figures(carried, best, carried_mv))
 
         # The trimmed code kept through a move of supply or temperature
         for supply in chosen.then_vdd:
@@ -303,6 +347,14 @@ def moved(searches, trimmed, where):
     threshold_mv = trimsearch.threshold_offset(lambda offset: searches.decide(trimmed, offset))
     print(f"threshold_at_{where}_mv = {threshold_mv:.4f}")
     print(f"threshold_error_at_{where}_mv = {abs(threshold_mv - trimsearch.TARGET_MV):.4f}")
+
+
+def carrier_figures(carried, best, carried_mv):
+    code_error, threshold_error = trimsearch.errors(carried, best, carried_mv)
+    return "\n".join([f"carrier_trim_code = {carried}",
+                      f"carrier_threshold_mv = {carried_mv:.4f}",
+                      f"carrier_code_error_steps = {code_error}",
+                      f"carrier_threshold_error_mv = {threshold_error:.4f}"])
 
 
 def search(searches, trimmed, idle):
@@ -322,6 +374,7 @@ def search(searches, trimmed, idle):
     print(f"code_error_steps = {code_error}")
     print(f"threshold_error_mv = {threshold_error:.4f}")
     print(f"decisions = {searches.runs}")
+    return best
 
 
 if __name__ == "__main__":

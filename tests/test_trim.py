@@ -91,3 +91,61 @@ def test_a_supply_step_alters_supply_and_clock_alike():
     trim.Searches(session, 1.8).move(supply=1.98)
     assert session.commands[0] == "alter vsupply dc = 1.98"
     assert session.commands[1].startswith("alter @vclock[pulse] = [ 0 1.98 0 ")
+
+# ============================================================================
+# Carrier
+# ============================================================================
+
+def test_carrier_emf_at_the_case_power():
+    # -32 dBm into 50 ohm is 7.94 mV peak, from an open-circuit peak twice that
+    assert trim.carrier_emf(-32) == pytest.approx(15.887e-3, rel=1e-3)
+    assert trim.carrier_emf(-26) == pytest.approx(2 * trim.carrier_emf(-32), rel=3e-3)
+
+
+def test_idle_fixture_keeps_the_plain_termination():
+    fixture = trim.blocks()
+    assert "rsource  rf_in    0        50" in fixture
+    assert "vcarrier" not in fixture
+
+
+def test_carrier_drives_rf_in_through_50_ohm():
+    fixture = trim.blocks(source=trim.carrier_source())
+    assert "rsource   source   rf_in   50" in fixture
+    assert "rsource  rf_in    0        50" not in fixture
+    assert "sin(0 1 2.45e+09)" in fixture
+    assert "v = 0.0158866 * v(carrier) * v(envelope)" in fixture
+
+
+def test_carrier_starts_with_test_after_the_idle_window(tmp_path):
+    deck = trim.sequenced(tmp_path, 1.8, carrier=True)
+    assert "pwl(0 0 2e-06 0 2.005e-06 1)" in deck
+    assert "test     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)" in deck
+    assert "meas tran idle_tied avg difference from=1.2u to=1.9u" in deck
+
+
+def test_a_carrier_trim_log_without_its_bits_fails(tmp_path, monkeypatch):
+    class Finished:
+        returncode = 0
+
+    def garbled(command, stdout, **settings):
+        stdout.write("idle_tied = 1.0e-03\ndone_level = 1.8\nbit0 = 1.8\n")
+        return Finished()
+
+    monkeypatch.setattr(trim.subprocess, "run", garbled)
+    with pytest.raises(ngshared.SessionError, match="bit1"):
+        trim.trim(tmp_path, HEADER, "", 1.8, carrier=True)
+    assert (tmp_path / "carrier_trim_run.sp").exists()
+
+
+def test_carrier_figures_are_magnitudes_in_both_directions():
+    above = trim.values(trim.carrier_figures(131, 128, 6.25))
+    below = trim.values(trim.carrier_figures(125, 128, 1.75))
+    assert above["carrier_code_error_steps"] == below["carrier_code_error_steps"] == 3
+    assert above["carrier_threshold_error_mv"] == below["carrier_threshold_error_mv"] == 2.25
+    assert above["carrier_trim_code"] == 131 and below["carrier_trim_code"] == 125
+
+
+def test_carrier_is_not_taken_with_a_power_up_trim():
+    assert trim.options(["--carrier"]).carrier
+    with pytest.raises(SystemExit):
+        trim.options(["--carrier", "--power-up"])

@@ -96,7 +96,9 @@ Two commands do all set-up on a fresh machine of this project's kind.
 `make bench BENCH=NAME CORNER=slow_cold` runs any bench at one corner,
 `make layout` draws the five core blocks into `build/gds/`, `make signoff`
 runs the whole sign-off of the receiver, and `make crossings` runs the short
-benches at the crossings of the specification's ranges, outside CI.
+benches at the crossings of the specification's ranges, outside CI. `make
+carrier-trim` runs a TEST trim under a continuous -32 dBm carrier at tt,
+also outside CI, and writes its result to `doc/carrier_trim.rst`.
 
 The project needs these tools, which the machine provides.
 
@@ -119,7 +121,7 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks and the command benches (trim search, loop gain, noise shares) |
 | `layout/` | gdstk scripts that draw the balun, DAC, detector, filter and comparator, and the finger merge of the filter's extraction |
 | `signoff/` | The receiver's sign-off configuration, the copy of the locked limits, the project cases, one configuration a drawn block, and `pending` |
-| `doc/` | Design review, design notes, crossings table, layout figures and the results writer |
+| `doc/` | Design review, design notes, crossings and carrier-trim tables, layout figures and their writers |
 | `tests/` | Tests of the project's own measurements and scripts, and the planted faults |
 
 ## 4. Interface
