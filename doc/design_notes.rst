@@ -395,3 +395,79 @@ reached 4.2 mV and 3 steps in sample 18 while samples 12 and 17 found a
 falling step in their threshold searches. The receive bench at slow_cold had
 decided correctly with the schematic comparator (silence 0, rise 10.5 mV).
 The latch is not yet redesigned.
+
+27. Comparator latch at slow_cold
+---------------------------------
+
+The decision bench first scored the edge at which the code moves again
+2 ns later, which the trim never reads. Scoring the first and second edges
+after a change instead left the drawn latch of note 26 with the same 2
+wrong decisions at slow_cold, so the scoring was kept as it was.
+
+A ramp of the filter side through the trip point, 0.2 mV a clock, in the
+trim bench's steps (25 ns at most, markers through the first 50 ns after
+each edge), showed what the decisions do. With the drawn latch at
+slow_cold, the decisions alternated over a band of about 3 mV. The cross
+pair's threshold there is about as far below vdd as the inverters' trip
+point, so the nodes reach the inverters before the pair regenerates, and
+the hold latch keeps whatever the last edge left.
+
+Three attempts were made on the extracted netlist of that drawing.
+
+* The cross pair in low-threshold PMOS (w=0.42, l=0.5). Clean at slow_cold
+  and tt, with up and down trips 0.2 to 0.4 mV apart, but a band of 0.6 mV
+  at fast_hot.
+* That pair with the set and clear inverters' NMOS 1 um long, which lowers
+  their trip point. Bands reappeared at tt and slow_cold, and the trip
+  moved by 4 mV at fast_hot.
+* The inverters alone lengthened. A band of about 3 mV at slow_cold, as
+  before.
+
+The low-threshold pair made 1 um long was kept. Its ramps are clean at
+slow_cold and tt, and at fast_hot it leaves a band of 0.4 mV, as the
+unchanged latch does there. Drawn with an lvtn implant over the pair and
+extracted, the comparator gets no decision wrong at any of the three
+corners, and its trip point lies within 0.7 mV of the DAC's threshold. In
+runs of the receiver's benches at slow_cold on the drawn core (signoff sim,
+on the work tree before the commit that brought this change), the receive
+bench decided correctly (rise 9.95 mV), and all 20 trim samples met their
+rows, at most 0.89 mV and 1 step, where samples 12, 17 and 18 had failed.
+
+A double-tail latch was also tried, with copies that draw current only
+while clk is high, so both integrator nodes fall to vss every cycle, and
+with strong-inversion load and copy mirrors (l=20). With 1 ns steps it got
+no decision wrong at any corner, on its schematic and on its drawing, and
+its random offset fell from 19.7 to 11.2 mV sigma over 12 samples at tt.
+But with regeneration in picoseconds to nanoseconds, any step over about
+1 ns left its decisions to the solver. Longer latch devices, capacitors on
+its outputs, the gear method and a reltol of 1e-4 did not change that. The
+trim and receive benches step 25 ns between their markers, and 1 ns steps
+would make the trim row run for hours. That latch is kept on the branch
+comparator-double-tail.
+
+28. DAC settling after a row change
+-----------------------------------
+
+The new settling bench moves the code from 128 to 192, the search's
+largest jump, and back, and reads the threshold at the next rising edge
+against its value ten clocks later. With the drawn DAC, 0.65 to 1.19 mV is
+left after the jump up, over the three corners. Every column line moves by
+64 steps, and the charge that the sixteen lines draw (about 18 fF each as
+drawn) returns through the string, whose own RC is near 0.5 us. The jump
+back to code 128 leaves nothing, because ref_n sits on the same tap. The
+first bit of a search can therefore be decided against a threshold up to
+1.2 mV low when the idle level lies close to code 192. The reservoir at the
+foot of the string holds every tap's common level but not the taps above
+it. Reservoirs spread along the string, or a longer wait after a row
+change, are the next steps.
+
+29. Crossings on the drawn core
+-------------------------------
+
+``make crossings`` ran again with the detector, filter and comparator added
+to its drawn blocks, on commit a576d21 with that change to its
+configuration. Every one of its 54 figures was met. The closest is the
+filter-offset case at fast_hot_low_supply, 8.10 mV against 8 mV. Its
+comparator still had the standard-threshold cross pair of note 27, but
+none of its benches clocks the comparator.
+

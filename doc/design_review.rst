@@ -199,10 +199,11 @@ The findings and their status are listed in the table below.
      - A trim under a -32 dBm carrier resolves the carrier for about 55 us
        and runs for hours.
      - serious
-     - The tie is checked under a 3 us burst in CI; the full carrier trim is
-       not built.
-     - project case, tie under a burst
-     - see the cases configuration
+     - The tie is checked under a 3 us burst in CI, and the full carrier
+       trim is the make target carrier-trim, outside CI.
+     - project case, tie under a burst; make carrier-trim at tt
+     - tie case met, see the cases configuration; carrier trim open, see
+       the pending list
    * - W
      - A burst during the first search latches a quarter of its error.
      - minor
