@@ -471,3 +471,14 @@ filter-offset case at fast_hot_low_supply, 8.10 mV against 8 mV. Its
 comparator still had the standard-threshold cross pair of note 27, but
 none of its benches clocks the comparator.
 
+30. Trim under a carrier
+------------------------
+
+``make carrier-trim`` ran once at tt, on commit a576d21 with the target's
+files added, so with the comparator's earlier cross pair. Under a continuous
+-32 dBm carrier from the fall of TEST, the trim latched the best code that
+the searches found without a carrier (0 steps), with a threshold error of
+0.39 mV, so the carrier did not move the trim's code. The
+run took 2.0 hours while other simulations shared the machine, against
+about 75 minutes estimated alone.
+

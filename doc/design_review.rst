@@ -202,8 +202,8 @@ The findings and their status are listed in the table below.
      - The tie is checked under a 3 us burst in CI, and the full carrier
        trim is the make target carrier-trim, outside CI.
      - project case, tie under a burst; make carrier-trim at tt
-     - tie case met, see the cases configuration; carrier trim open, see
-       the pending list
+     - tie case met, see the cases configuration; carrier trim met at tt,
+       see doc/carrier_trim.rst
    * - W
      - A burst during the first search latches a quarter of its error.
      - minor
