@@ -1,6 +1,6 @@
-Lufbal DAC threshold settling after a code jump
+Lufbal DAC threshold settling after code jumps
 * ============================================================================
-* dac_settle.sp     Threshold left one clock after the search's largest jump
+* dac_settle.sp     Threshold left one clock after the search's worst jumps
 * ============================================================================
 
 .include ../cells/lufbal.spice
@@ -17,6 +17,9 @@ Lufbal DAC threshold settling after a code jump
 .param change = 2n
 .param up     = {first + 4*period + change}
 .param down   = {first + 16*period + change}
+.param over   = {first + 28*period + change}
+.param flip   = {first + 40*period + change}
+.param back   = {first + 52*period + change}
 
 * ============================================================================
 * Supply, bias and clock
@@ -35,7 +38,9 @@ vtrim    trim   0      0
 * ============================================================================
 * The search's largest jump, from code 128 (row 8, column 0) to its first
 * trial above, code 192 (row 12, column 0), and back for the next search.
-* Only row switches move, so all sixteen column lines swing by 64 steps.
+* Only ref_p swings, by 64 steps. Then the largest swing of the row lines,
+* from code 160 (row 10, column 0) to 176 (row 11, column 15) and back,
+* which moves every row line by 15 steps, even rows against odd.
 vrow0    row0    0      0
 vrow1    row1    0      0
 vrow2    row2    0      0
@@ -44,15 +49,15 @@ vrow4    row4    0      0
 vrow5    row5    0      0
 vrow6    row6    0      0
 vrow7    row7    0      0
-vrow8    row8    0      pwl(0 {vdd} {up} {vdd} {up + 1n} 0 {down} 0 {down + 1n} {vdd})
+vrow8    row8    0      pwl(0 {vdd} {up} {vdd} {up + 1n} 0 {down} 0 {down + 1n} {vdd} {over} {vdd} {over + 1n} 0)
 vrow9    row9    0      0
-vrow10   row10   0      0
-vrow11   row11   0      0
+vrow10   row10   0      pwl(0 0 {over} 0 {over + 1n} {vdd} {flip} {vdd} {flip + 1n} 0 {back} 0 {back + 1n} {vdd})
+vrow11   row11   0      pwl(0 0 {flip} 0 {flip + 1n} {vdd} {back} {vdd} {back + 1n} 0)
 vrow12   row12   0      pwl(0 0 {up} 0 {up + 1n} {vdd} {down} {vdd} {down + 1n} 0)
 vrow13   row13   0      0
 vrow14   row14   0      0
 vrow15   row15   0      0
-vcol0    col0    0      {vdd}
+vcol0    col0    0      pwl(0 {vdd} {flip} {vdd} {flip + 1n} 0 {back} 0 {back + 1n} {vdd})
 vcol1    col1    0      0
 vcol2    col2    0      0
 vcol3    col3    0      0
@@ -67,7 +72,7 @@ vcol11   col11   0      0
 vcol12   col12   0      0
 vcol13   col13   0      0
 vcol14   col14   0      0
-vcol15   col15   0      0
+vcol15   col15   0      pwl(0 0 {flip} 0 {flip + 1n} {vdd} {back} {vdd} {back + 1n} 0)
 
 * ============================================================================
 * Filter output, its load resistance and pole capacitor
@@ -92,15 +97,21 @@ xdecide  out_p out_n clk dout trim
 * ============================================================================
 * The default reltol leaves up to 0.5 mV on the taps, so it is tightened.
 .options reltol=1e-5
-.tran 1n {first + 28*period} 0 5n
+.tran 1n {first + 64*period} 0 5n
 
 .meas tran jumped_up   find par('v(xdecide.ref_p) - v(xdecide.ref_n)') at={first + 5*period}
 .meas tran settled_up  find par('v(xdecide.ref_p) - v(xdecide.ref_n)') at={first + 15*period}
 .meas tran jumped_dn   find par('v(xdecide.ref_p) - v(xdecide.ref_n)') at={first + 17*period}
 .meas tran settled_dn  find par('v(xdecide.ref_p) - v(xdecide.ref_n)') at={first + 27*period}
+.meas tran flipped     find par('v(xdecide.ref_p) - v(xdecide.ref_n)') at={first + 41*period}
+.meas tran settled_fl  find par('v(xdecide.ref_p) - v(xdecide.ref_n)') at={first + 51*period}
+.meas tran returned    find par('v(xdecide.ref_p) - v(xdecide.ref_n)') at={first + 53*period}
+.meas tran settled_rt  find par('v(xdecide.ref_p) - v(xdecide.ref_n)') at={first + 63*period}
 .meas tran span_mv     param='(settled_up - settled_dn) * 1e3'
 .meas tran left_up_mv  param='(jumped_up - settled_up) * 1e3'
 .meas tran left_dn_mv  param='(jumped_dn - settled_dn) * 1e3'
-.meas tran settle_mv   param='max(abs(left_up_mv), abs(left_dn_mv))'
+.meas tran left_fl_mv  param='(flipped - settled_fl) * 1e3'
+.meas tran left_rt_mv  param='(returned - settled_rt) * 1e3'
+.meas tran settle_mv   param='max(max(abs(left_up_mv), abs(left_dn_mv)), max(abs(left_fl_mv), abs(left_rt_mv)))'
 
 .end

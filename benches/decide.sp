@@ -9,8 +9,9 @@ Lufbal comparator decisions half a step either side of its trip point
 * edge 6, so the input lies half a step under, over and under the
 * threshold, and each scored decision follows two of the other sign. As in
 * a trim, a decision is scored only at the second and third edges after a
-* code change. Both codes lie in row 8, so only a column switch moves and
-* the string's settling after a row change stays out of the result.
+* code change. Both codes lie in row 8, so the row lines move by one step
+* and the settling after the search's largest jumps stays out of the
+* result.
 
 .include ../cells/lufbal.spice
 

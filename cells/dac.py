@@ -67,7 +67,7 @@ def title(text):
 # ============================================================================
 def row_subcircuit(split):
     name = "dac_row_split" if split else "dac_row"
-    ports = "bottom top half select" if split else "bottom top select"
+    ports = "bottom top half line" if split else "bottom top line"
     column_ports = " ".join(f"c{k}" for k in range(COLUMNS))
     taps = ["bottom"] + [f"t{k}" for k in range(1, COLUMNS)] + ["top"]
     lines = [f".subckt {name} {ports} {column_ports} vss"]
@@ -82,10 +82,10 @@ def row_subcircuit(split):
             lines.append(device(f"xr{k}", [taps[k], taps[k + 1], "vss"], RESISTOR, UNIT, comment))
     lines.append("")
 
-    # row switches
+    # tap switches
     for k in range(COLUMNS):
         comment = "minimum, the string's 1 MOhm dominates" if k == 0 else ""
-        lines.append(device(f"xs{k}", [f"c{k}", "select", taps[k], "vss"], NFET, SWITCH, comment))
+        lines.append(device(f"xs{k}", ["line", f"c{k}", taps[k], "vss"], NFET, SWITCH, comment))
 
     lines.append(f".ends {name}")
     return lines
@@ -103,17 +103,17 @@ def tap(index):
 
 
 def row_instance(row):
-    # Odd rows take their column lines in reverse, which folds the string
+    # Odd rows take their column selects in reverse, which folds the string
     order = range(COLUMNS) if row % 2 == 0 else reversed(range(COLUMNS))
-    column_lines = " ".join(f"column{j}" for j in order)
+    columns = " ".join(f"col{j}" for j in order)
     bottom = tap(COLUMNS * row)
     top = tap(COLUMNS * (row + 1))
 
     ends = [(0, f"xrow{row}"), (10, bottom), (18, top)]
     if row == SPLIT_ROW:
-        text = place(*ends, (26, "half"), (35, f"row{row}"), (41, column_lines))
+        text = place(*ends, (26, "half"), (35, f"line{row}"), (42, columns))
         return f"{text} vss dac_row_split"
-    text = place(*ends, (26, f"row{row}"), (35, column_lines))
+    text = place(*ends, (26, f"line{row}"), (35, columns))
     return f"{text} vss dac_row"
 
 
@@ -132,8 +132,8 @@ def netlist():
     # rows
     lines += title("One row of sixteen units")
     lines += [
-        "* Tap k of a row goes to c(k). Odd rows are placed with their column ports",
-        "* reversed, which folds the string.",
+        "* Tap k of a row reaches the row's line while c(k) is high. Odd rows are",
+        "* placed with their column selects reversed, which folds the string.",
         "",
     ]
     lines += row_subcircuit(split=False) + [""]
@@ -158,19 +158,24 @@ def netlist():
         device("xrfoot2", ["foot1", "foot2", "vss"], RESISTOR, FOOT),
         device("xrfoot3", ["foot2", "vss", "vss"], RESISTOR, FOOT),
         "",
-        "* The string's own RC is near 0.5 us. Every row change moves all sixteen",
-        "* column lines, and without this reservoir the charge they draw leaves",
-        "* several steps of error after one clock. The charge now comes mostly from",
-        "* this capacitor, whose small droop moves every tap together.",
+        "* The string's own RC is near 0.5 us, so the charge that a code change puts",
+        "* on the lines comes mostly from this capacitor, whose small droop moves",
+        "* every tap together.",
         device("xcfoot", ["tap0", "vss"], CAPACITOR, RESERVOIR, "5 pF, ten times the string"),
         "",
     ]
 
-    # column select
-    lines += title("Column select")
-    for j in range(COLUMNS):
-        comment = "minimum, second switch of every path" if j == 0 else ""
-        lines.append(device(f"xcol{j}", [f"column{j}", f"col{j}", "ref_p", "vss"], NFET, SWITCH, comment))
+    # row select
+    lines += title("Row select")
+    lines += [
+        "* The column selects drive the tap switches, so each row's line holds its",
+        "* tap in the selected column. A row change, which makes the search's",
+        "* largest jumps, then swings only ref_p, and the sixteen lines move only",
+        "* when the column changes, by at most 15 steps, even rows against odd.",
+    ]
+    for r in range(ROWS):
+        comment = "minimum, second switch of every path" if r == 0 else ""
+        lines.append(device(f"xsel{r}", [f"line{r}", f"row{r}", "ref_p", "vss"], NFET, SWITCH, comment))
     lines.append("")
 
     # reference side
@@ -180,10 +185,10 @@ def netlist():
         "* by tap 128.5 while trim is high. The search keeps the highest code under",
         "* the idle level, so lowering its threshold by half a step centres the",
         "* trimmed code on idle plus four steps.",
-        device("xnmid1",  ["vcm", "vdd", "mid", "vss"],         NFET, SWITCH,   "always on, matches a row switch"),
-        device("xnmid2",  ["mid", "trim_n", "ref_n", "vss"],    NFET, SWITCH,   "matches a column switch"),
-        device("xnhalf1", ["half", "vdd", "halfway", "vss"],    NFET, SWITCH,   "always on, matches a row switch"),
-        device("xnhalf2", ["halfway", "trim", "ref_n", "vss"],  NFET, SWITCH,   "matches a column switch"),
+        device("xnmid1",  ["vcm", "vdd", "mid", "vss"],         NFET, SWITCH,   "always on, matches a tap switch"),
+        device("xnmid2",  ["mid", "trim_n", "ref_n", "vss"],    NFET, SWITCH,   "matches a row switch"),
+        device("xnhalf1", ["half", "vdd", "halfway", "vss"],    NFET, SWITCH,   "always on, matches a tap switch"),
+        device("xnhalf2", ["halfway", "trim", "ref_n", "vss"],  NFET, SWITCH,   "matches a row switch"),
         device("xinvp",   ["trim_n", "trim", "vdd", "vdd"],     PFET, INVERTER, "twice the NMOS, drives two gates"),
         device("xinvn",   ["trim_n", "trim", "vss", "vss"],     NFET, SWITCH,   "minimum"),
         "",

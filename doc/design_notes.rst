@@ -445,8 +445,8 @@ trim and receive benches step 25 ns between their markers, and 1 ns steps
 would make the trim row run for hours. That latch is kept on the branch
 comparator-double-tail.
 
-28. DAC settling after a row change
------------------------------------
+28. DAC settling after a code change
+------------------------------------
 
 The new settling bench moves the code from 128 to 192, the search's
 largest jump, and back, and reads the threshold at the next rising edge
@@ -458,8 +458,23 @@ back to code 128 leaves nothing, because ref_n sits on the same tap. The
 first bit of a search can therefore be decided against a threshold up to
 1.2 mV low when the idle level lies close to code 192. The reservoir at the
 foot of the string holds every tap's common level but not the taps above
-it. Reservoirs spread along the string, or a longer wait after a row
-change, are the next steps.
+it. A scratch run with 2 pF more at the string's top and at its mid tap of
+the extraction lowered the residue of a 100-to-200 jump only from 1.96 to
+1.10 mV, because the top is fed by a current source and any charge drawn
+there returns through the whole string.
+
+The fix changes the order of the two selects. The column selects now drive
+the tap switches, so each row has its own line that holds the row's tap in
+the selected column, and sixteen row select switches join one line to
+ref_p. A row change, which makes the search's largest jumps, then swings
+only ref_p. The row lines move only when the column changes, by at most 15
+steps with the even rows against the odd ones, so their charge stays local
+to the string. Every path still has two minimum NMOS switches, and the DAC
+still holds 272 of them. The bench now also moves the code from 160 to 176
+and back, which swings every row line by 15 steps. In ``signoff run
+signoff/dac.toml`` on the redrawn DAC, at most 0.066 mV is left after one
+clock (128 to 192 at slow_cold), against 1.19 mV before. The 160-to-176
+jump leaves 0.013 mV at slow_cold (``signoff sim`` of the same bench).
 
 29. Crossings on the drawn core
 -------------------------------

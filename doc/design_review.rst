@@ -12,7 +12,8 @@ The plan was read by reviewers who had no part in it, against the
 specification, and each finding below was shown with a concrete failing case.
 A second reading of the plan added findings K to M. The first transistor cut
 was then run and read (findings O to Q), and the revised plan was read once
-more by a reviewer with no part in it (findings R to W). The table gives the fix now
+more by a reviewer with no part in it (findings R to W). The drawn DAC
+added finding X. The table gives the fix now
 in the design, the run that covers each finding, and its status at the last
 sign-off run named in the README.
 
@@ -210,3 +211,12 @@ The findings and their status are listed in the table below.
      - Not built yet. Each search compared with the median of four.
      - logic bench case with a shifted first search
      - open, see the pending list
+   * - X
+     - On the drawn DAC a row change swings all sixteen column lines (about
+       18 fF each) by up to 64 steps, and the string leaves 0.65 to
+       1.19 mV one clock after the search's largest jump.
+     - serious
+     - The column selects drive the tap switches and a row select joins
+       one row's line to ref_p, so a row change swings only ref_p.
+     - dac_settle bench on the drawn DAC, three corners
+     - met, see the DAC's configuration

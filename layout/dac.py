@@ -23,19 +23,24 @@ SPLIT   = 8             # row whose first unit is two half units
 # Sizes come from the schematic. Units lie along x, sixteen to a row with a
 # dummy at each end. Even rows run left to right and odd rows right to
 # left, so each row joins the next by a strap at one end. Tap j of an even
-# row is the junction at j unit pitches, and its switch reaches right to
-# column line j half a pitch on. Odd rows mirror this, so one set of column
-# lines serves both. The column switches lie under row 0, then the foot
-# resistors and the reservoir. The reference side sits left of the vss
-# rail. Heights inside a row are from the row's own base.
+# row is the junction at j unit pitches, and its switch gate reaches right
+# to column select j half a pitch on. Odd rows mirror this, so one set of
+# column selects serves both. Each row's switches drain onto its met3 line,
+# which ends in the row's select switch at the right edge. The column
+# selects come in under row 0, then the foot resistors and the reservoir.
+# The reference side sits left of the vss rail. Heights inside a row are
+# from the row's own base.
 ROW_PITCH     = 5.4
 TAP_STRIP     = (0.0, 0.41)      # substrate tap along the bottom of a row
-SELECT_LINE   = (0.97, 1.30)     # row select li, one poly pad per gate
+SELECT_LINE   = (0.97, 1.30)     # gate pads and their met1 to the column selects
 SWITCH_Y      = 1.71             # switch diffusion centre
 RESISTOR_Y    = 3.0              # unit body bottom edge
 SOURCE_OFFSET = 0.4              # switch source contact from its junction
+STRAP_REACH   = (0.02, 0.33)     # strap from the junction, clear of the first gate pad
 COLUMN_WIDTH  = 0.32
-COLUMN_BAND   = 4.0              # column switches under row 0
+COLUMN_BAND   = 4.0              # column select feeds under row 0
+SELECT_GATE   = 2.0              # row select gate, past the right dummy
+REF_P_LINE    = 3.2              # ref_p met2, past the right dummy
 RAIL          = (-19.0, -18.0)   # vss, met1
 LEFT_EDGE     = -40.0
 FOOT_PIECES   = 4                # straight pieces of each foot resistor
@@ -68,7 +73,8 @@ class Plan:
         self.half_l = size(devices, "xr0a")["l"]
         self.switch_w, self.switch_l = switch["w"], switch["l"]
         self.pitch = kit.snap(self.unit_l + 2 * kit.HEAD_LENGTH + kit.RESISTOR_SPACING)
-        self.right = (COLUMNS + 1) * self.pitch + 3.0
+        self.edge = (COLUMNS + 1) * self.pitch
+        self.right = self.edge + REF_P_LINE + 1.0
 
     def column_x(self, column):
         return column * self.pitch + self.pitch / 2
@@ -140,9 +146,10 @@ def string_row(cell, plan, row):
         x = (result["half_a"][1][2] + result["half_b"][0][0]) / 2
         result["half_bridge"] = rect(cell, "met1", x - 0.85, head_low, x + 0.85, head_high)
 
-    # switches, source on the junction and drain out to the column line
+    # switches, source on the junction, gate to its column select and
+    # drain up to the row line
     direction = 1 if row % 2 == 0 else -1
-    gates = []
+    line_start = plan.edge
     for tap in range(COLUMNS):
         column = tap if row % 2 == 0 else COLUMNS - 1 - tap
         source_x = plan.source_x(row, tap)
@@ -150,7 +157,6 @@ def string_row(cell, plan, row):
         low, high, poly = kit.mosfet(cell, "nfet", gate_x, base + SWITCH_Y,
                                      plan.switch_w, plan.switch_l)
         source, drain = (low, high) if direction > 0 else (high, low)
-        gates.append(poly)
         gate_pad(cell, gate_x, base)
         rect(cell, "poly", poly[0], base + SELECT_LINE[0], poly[2], poly[1])
 
@@ -159,16 +165,30 @@ def string_row(cell, plan, row):
         rect(cell, "met1", source_x - 0.145, source[1], source_x + 0.145, top)
 
         column_x = plan.column_x(column)
-        a, b = sorted((drain[0] if direction > 0 else drain[2], column_x))
-        rect(cell, "met1", a, drain[1], b, drain[3])
-        via1(cell, column_x, base + SWITCH_Y)
+        a, b = sorted((gate_x, column_x))
+        rect(cell, "met1", a - 0.145, base + SELECT_LINE[0] + 0.02, b + 0.145, base + SELECT_LINE[1] - 0.02)
+        via1(cell, column_x, base + (SELECT_LINE[0] + SELECT_LINE[1]) / 2)
 
-    # select line, port at the right edge
-    contact_x = (COLUMNS + 1) * pitch + 1.0
-    line = (min(g[0] for g in gates) - 0.3, base + SELECT_LINE[0], contact_x + 0.3, base + SELECT_LINE[1])
-    rect(cell, "li", *line)
-    kit.cut_array(cell, "mcon", (contact_x - 0.3, line[1], contact_x + 0.3, line[3]), 0.17, 0.19, 0.06)
-    kit.port(cell, "met1", (contact_x - 0.3, line[1], plan.right, line[3]), f"row{row}")
+        drain_x = (drain[0] + drain[2]) / 2
+        a, b = sorted((drain_x, drain_x + direction * 0.56))
+        stack(cell, (a, base + SWITCH_Y - 0.25, b, base + SWITCH_Y + 0.25), "met1", "met3")
+        line_start = min(line_start, a)
+
+    # row line out to the row's select switch
+    select_x = plan.edge + SELECT_GATE
+    low, high, pad = kit.mosfet(cell, "nfet", select_x, base + SWITCH_Y,
+                                plan.switch_w, plan.switch_l, gate="low")
+    line_end = low[0] - 0.3
+    stack(cell, (line_end - 0.5, base + SWITCH_Y - 0.25, line_end, base + SWITCH_Y + 0.25), "met1", "met3")
+    rect(cell, "met1", line_end - 0.5, low[1], low[2], low[3])
+    rect(cell, "met3", line_start, base + SWITCH_Y - 0.15, line_end, base + SWITCH_Y + 0.15)
+
+    # select drain to ref_p, gate to the row port
+    ref_p_x = plan.edge + REF_P_LINE
+    rect(cell, "met1", high[0], high[1], ref_p_x, high[3])
+    via1(cell, ref_p_x, base + SWITCH_Y)
+    kit.port(cell, "met1", (pad[0], base + SELECT_LINE[0] + 0.02, plan.right, base + SELECT_LINE[1] - 0.02),
+             f"row{row}")
 
     # tap strip out to the rail
     kit.substrate_tap(cell, (RAIL[0], base + TAP_STRIP[0], RAIL[1], base + TAP_STRIP[1]))
@@ -180,46 +200,43 @@ def string_row(cell, plan, row):
 
 
 def gate_pad(cell, x, base):
-    # Each gate has its own contact to the li select line. One poly line
-    # along the row would carry about 74 times its gates' area in sidewall,
-    # against the kit's antenna limit of 50.
     low, high = base + SELECT_LINE[0], base + SELECT_LINE[1]
     rect(cell, "poly", x - 0.165, low, x + 0.165, high)
     rect(cell, "npc", x - 0.185, low - 0.02, x + 0.185, high + 0.02)
     rect(cell, "licon", x - 0.085, low + 0.08, x + 0.085, high - 0.08)
+    rect(cell, "li", x - 0.165, low + 0.08, x + 0.165, high - 0.08)
+    rect(cell, "mcon", x - 0.085, low + 0.08, x + 0.085, high - 0.08)
+
+
+def strap_box(plan, row, y_from):
+    # up the junction side of the row's first switch, clear of its gate pad
+    junction = plan.junction_x(row, 0)
+    direction = 1 if row % 2 == 0 else -1
+    a, b = sorted(junction + direction * reach for reach in STRAP_REACH)
+    return (a, y_from, b, row * ROW_PITCH + SWITCH_Y + 0.1)
 
 
 def strap(cell, plan, lower, upper_row):
     # top end of one row up to the first switch source of the next
-    x = plan.source_x(upper_row, 0)
-    rect(cell, "met1", x - 0.145, lower["top_head"][1], x + 0.145,
-         upper_row * ROW_PITCH + SWITCH_Y)
+    rect(cell, "met1", *strap_box(plan, upper_row, lower["top_head"][1]))
 
 
 # ============================================================================
-# Column switches
+# Column selects and ref_p
 # ============================================================================
 def column_band(cell, plan, base, column_top):
-    switch_y = base + 2.6
-    drain_via = base + 3.26
-    ref_p_y = base + 1.16
+    feed_y = base + 2.6
     pads = []
     for column in range(COLUMNS):
         x = plan.column_x(column)
-        source, drain, pad = kit.mosfet(cell, "nfet", x, switch_y, plan.switch_w, plan.switch_l,
-                                        gate="high", turned=True)
-        pads.append(pad)
+        pads.append(via1(cell, x, feed_y))
+        rect(cell, "met2", x - COLUMN_WIDTH / 2, feed_y - 0.16, x + COLUMN_WIDTH / 2, column_top)
 
-        # drain up to the column line, source down to ref_p
-        rect(cell, "met1", x - 0.16, drain[1], x + 0.16, drain_via)
-        via1(cell, x, drain_via)
-        rect(cell, "met2", x - COLUMN_WIDTH / 2, drain_via - 0.16, x + COLUMN_WIDTH / 2, column_top)
-        rect(cell, "met1", x - 0.16, ref_p_y, x + 0.16, source[3])
-        via1(cell, x, ref_p_y)
-
-    line = (plan.column_x(0) - 0.5, ref_p_y - 0.16, plan.right, ref_p_y + 0.16)
-    rect(cell, "met2", *line)
-    kit.port(cell, "met2", (plan.right - 1.0, line[1], plan.right, line[3]), "ref_p")
+    ref_p_y = base + 1.16
+    ref_p_x = plan.edge + REF_P_LINE
+    rect(cell, "met2", ref_p_x - COLUMN_WIDTH / 2, ref_p_y - 0.16, ref_p_x + COLUMN_WIDTH / 2,
+         (ROWS - 1) * ROW_PITCH + SWITCH_Y + 0.16)
+    kit.port(cell, "met2", (ref_p_x - COLUMN_WIDTH / 2, ref_p_y - 0.16, plan.right, ref_p_y + 0.16), "ref_p")
 
     kit.substrate_tap(cell, (RAIL[0], base + TAP_STRIP[0], RAIL[1], base + TAP_STRIP[1]))
     kit.substrate_tap(cell, (RAIL[1], base + TAP_STRIP[0], COLUMNS * plan.pitch,
@@ -340,12 +357,12 @@ def draw(schematic):
     for row in range(ROWS - 1):
         strap(cell, plan, rows[row], row + 1)
 
-    # ---- column switches, foot and reservoir ----
+    # ---- column selects, foot and reservoir ----
     band = -COLUMN_BAND
-    column_top = (ROWS - 1) * ROW_PITCH + SWITCH_Y + 0.16
+    column_top = (ROWS - 1) * ROW_PITCH + (SELECT_LINE[0] + SELECT_LINE[1]) / 2 + 0.16
     pads = column_band(cell, plan, band, column_top)
     tap0, foot_end, foot_bottom = foot(cell, devices, band - 1.0)
-    rect(cell, "met1", SOURCE_OFFSET - 0.145, tap0[1], SOURCE_OFFSET + 0.145, SWITCH_Y)
+    rect(cell, "met1", *strap_box(plan, 0, tap0[1]))
 
     reservoir = size(devices, "xcfoot")
     capm, plate, top_plate = kit.mim(cell, 0.0, foot_bottom - 4.0 - reservoir["l"],

@@ -6,7 +6,7 @@ The balun network, the DAC, the detector, the filter and the comparator are draw
 |---|---|
 | `kit.py` | layer numbers, rules, MIM capacitor, high_po resistor, MOSFET, shared-diffusion finger strip, taps, via stacks, routing channel, schematic reader |
 | `balun.py` | balun capacitors and resistors |
-| `dac.py` | folded 256-unit string, row and column switches, foot, reservoir, reference side |
+| `dac.py` | folded 256-unit string, tap and row select switches, foot, reservoir, reference side |
 | `detector.py` | signal and replica pairs, PMOS loads, resistor bank, coupling capacitors, tie |
 | `filter.py` | bias row, tail units, input array, second stage and common-mode loop, NMOS row, resistor bank, pole capacitors |
 | `comparator.py` | tails, input pairs, preamplifier loads, degeneration resistors, latch, hold latch, output register |
@@ -22,7 +22,7 @@ Ports are labelled on metal at the block's edges: rf, mid and open on met4 at th
 
 ## 2. DAC
 
-The 256 units lie along x in 16 rows of 16, with a dummy unit at both ends of every row. Even rows run left to right and odd rows right to left, and each row joins the next by a met1 strap at one end. Every tap switch sits beside its junction and reaches half a unit pitch to its column line, right in even rows and left in odd ones, so one set of met2 column lines serves both. Each switch gate has its own poly contact to an li select line along the row, which keeps the poly within the kit's antenna ratio, and the line comes out on met1 at the right edge. Row 8 holds the two half units in place of its first unit, and its left dummy moves out past them. The column switches lie under row 0, the foot resistors under them in straight pieces of a quarter of each resistor, and the reservoir capacitor at the bottom. The half-step switches and the trim inverter sit left of the vss rail.
+The 256 units lie along x in 16 rows of 16, with a dummy unit at both ends of every row. Even rows run left to right and odd rows right to left, and each row joins the next by a met1 strap at one end. Every tap switch sits beside its junction, and its gate reaches by met1 half a unit pitch to its column select, right in even rows and left in odd ones, so one set of met2 column selects serves both. Each gate has its own poly contact, which keeps the poly within the kit's antenna ratio. The switches' drains rise to the row's line on met3, which ends in the row's select switch beyond the right dummy, and the sixteen select switches drain onto one met2 ref_p line up the right edge. Row 8 holds the two half units in place of its first unit, and its left dummy moves out past them. The column selects come in under row 0, the foot resistors lie under them in straight pieces of a quarter of each resistor, and the reservoir capacitor at the bottom. The half-step switches and the trim inverter sit left of the vss rail.
 
 Ports are on metal at the edges: row0 to row15 on met1 at the right, col0 to col15 on met1 at the bottom, ref_p on met2 at the right, and istring, vcm, ref_n (met3), vdd, trim (met2) and vss (met1) at the left.
 
