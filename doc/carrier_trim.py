@@ -2,9 +2,6 @@
 # carrier_trim.py     Writes the carrier trim result from a sign-off run
 # ============================================================================
 
-import datetime
-import json
-import math
 import pathlib
 import sys
 import textwrap
@@ -22,21 +19,10 @@ class CarrierError(Exception):
 # ============================================================================
 
 def read_report(folder):
-    """The run's name, verdict, date, each row's status text and its figure."""
-    path = pathlib.Path(folder) / "report.json"
     try:
-        report = json.loads(path.read_text())
-        items = report["checks"]["spec"]["items"]
-        statuses = {item["name"]: item["text"] for item in items}
-        figures = dict(report["figures"])
-        name, verdict = str(report["name"]), str(report["verdict"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise CarrierError(f"cannot read the spec check of {path}: {error}")
-    for key, value in figures.items():
-        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)):
-            raise CarrierError(f"{path} gives {key} as {value!r}, not a number")
-    when = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    return {"name": name, "verdict": verdict, "when": when, "statuses": statuses, "figures": figures}
+        return crossings.read_report(folder)
+    except crossings.CrossingsError as error:
+        raise CarrierError(str(error))
 
 
 # ============================================================================
@@ -61,10 +47,6 @@ def table_lines(rows, run):
 
 def document(config, run, lines, commit, layouts=()):
     missed = [line for line in lines if line[4] != "met"]
-    names = " and ".join(filter(None, [", ".join(layouts[:-1]), layouts[-1] if layouts else ""]))
-    drawn = (f"The {names} {'blocks are' if len(layouts) > 1 else 'block is'} simulated from the extracted "
-             "layout, and the other blocks from their schematics." if layouts
-             else "Every block is simulated from its schematic.")
     outcome = (f"{len(missed)} of {len(lines)} figures below are missed or not measured" if missed
                else f"all {len(lines)} figures below are met")
     header = ["Row", "Figure", "Value", "Limit", "Result"]
@@ -84,7 +66,7 @@ def document(config, run, lines, commit, layouts=()):
             "find without a carrier, in the same mismatch sample at tt, against the specification's "
             "threshold error and trim code limits. The run resolves the carrier for tens of microseconds "
             "of simulated time and takes more than an hour, so it is started by ``make carrier-trim`` and "
-            "is not part of CI. " + drawn, 76),
+            "is not part of CI. " + crossings.drawn_sentence(layouts), 76),
         "",
         "1. Run",
         "------",

@@ -5,6 +5,7 @@
 import csv
 import datetime
 import json
+import math
 import pathlib
 import subprocess
 import sys
@@ -52,17 +53,21 @@ def read_layouts(config):
 
 
 def read_report(folder):
-    """The run's name, verdict, date and the status that signoff gave each row."""
+    """The run's name, verdict, date, each row's status text and the figures."""
     path = pathlib.Path(folder) / "report.json"
     try:
         report = json.loads(path.read_text())
-        spec = report["checks"]["spec"]
-        statuses = {item["name"]: item["text"] for item in spec["items"]}
-        name, verdict = report["name"], report["verdict"]
+        items = report["checks"]["spec"]["items"]
+        statuses = {item["name"]: item["text"] for item in items}
+        figures = dict(report.get("figures", {}))
+        name, verdict = str(report["name"]), str(report["verdict"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CrossingsError(f"cannot read the spec check of {path}: {error}")
+    for key, value in figures.items():
+        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)):
+            raise CrossingsError(f"{path} gives {key} as {value!r}, not a number")
     when = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    return {"name": name, "verdict": verdict, "when": when, "statuses": statuses}
+    return {"name": name, "verdict": verdict, "when": when, "statuses": statuses, "figures": figures}
 
 
 def read_values(folder):
@@ -122,6 +127,15 @@ def simple_table(header, lines):
 # Document
 # ============================================================================
 
+def drawn_sentence(layouts):
+    """Which blocks the run takes from their extracted layouts."""
+    if not layouts:
+        return "Every block is simulated from its schematic."
+    names = " and ".join(filter(None, [", ".join(layouts[:-1]), layouts[-1]]))
+    subject = "blocks are" if len(layouts) > 1 else "block is"
+    return f"The {names} {subject} simulated from the extracted layout, and the other blocks from their schematics."
+
+
 def commit_text():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
     if head.returncode != 0:
@@ -132,10 +146,6 @@ def commit_text():
 
 def document(config, run, lines, commit, layouts=()):
     missed = [line for line in lines if line[5] != "met"]
-    names = " and ".join(filter(None, [", ".join(layouts[:-1]), layouts[-1] if layouts else ""]))
-    drawn = (f"The {names} {'blocks are' if len(layouts) > 1 else 'block is'} simulated from the extracted "
-             "layout, and the other blocks from their schematics." if layouts
-             else "Every block is simulated from its schematic.")
     header = ["Bench", "Corner", "Figure", "Value", "Limit", "Result"]
     statuses = [f"- ``{name}``: {text}" for name, text in sorted(run["statuses"].items()) if name != "corners"]
     return "\n".join([
@@ -153,7 +163,7 @@ def document(config, run, lines, commit, layouts=()):
             "project cases run once at each of them from ``make crossings``, against the limits of the "
             "specification. The noise row is taken at each corner's own temperature, while the "
             "specification sets it at 85 C. The whole-chain receive, supply current and trim benches are "
-            "not part of this run. " + drawn, 76),
+            "not part of this run. " + drawn_sentence(layouts), 76),
         "",
         "1. Run",
         "------",

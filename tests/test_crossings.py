@@ -85,6 +85,13 @@ def test_limit_text():
     assert crossings.limit_text({"min": None, "max": -8, "unit": "dB"}) == "at most -8 dB"
 
 
+def test_drawn_sentence_names_every_block():
+    assert crossings.drawn_sentence([]) == "Every block is simulated from its schematic."
+    assert crossings.drawn_sentence(["dac"]).startswith("The dac block is simulated")
+    assert crossings.drawn_sentence(["balun", "dac"]).startswith("The balun and dac blocks are")
+    assert crossings.drawn_sentence(["balun", "dac", "filter"]).startswith("The balun, dac and filter blocks are")
+
+
 # ============================================================================
 # Table
 # ============================================================================
