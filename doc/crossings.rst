@@ -19,11 +19,10 @@ the other blocks from their schematics.
 1. Run
 ------
 
-This file was written by doc/crossings.py at commit a576d21 with uncommitted
-changes, from the run of configuration ``crossings``
-(signoff/crossings/crossings.toml) that ended on 2026-12-25 18:10 UTC.
-signoff gave the verdict PASS, and 0 of 54 figures below are missed or not
-measured.
+This file was written by doc/crossings.py at commit eedb783, from the run of
+configuration ``crossings`` (signoff/crossings/crossings.toml) that ended on
+2026-12-25 22:20 UTC. signoff gave the verdict PASS, and 0 of 54 figures
+below are missed or not measured.
 
 2. Results
 ----------
@@ -57,12 +56,12 @@ noise               slow_cold_low_passives  rms_mv                  0.3108 mV   
 noise               fast_hot_high_passives  rms_mv                  0.4275 mV    at most 0.5 mV   met
 noise               typical_cold            rms_mv                  0.3093 mV    at most 0.5 mV   met
 noise               typical_hot             rms_mv                  0.4393 mV    at most 0.5 mV   met
-stability           slow_cold_high_supply   phase_margin_deg        79.97 deg    at least 45 deg  met
-stability           fast_hot_low_supply     phase_margin_deg        79.05 deg    at least 45 deg  met
-stability           slow_cold_low_passives  phase_margin_deg        77.73 deg    at least 45 deg  met
-stability           fast_hot_high_passives  phase_margin_deg        80.95 deg    at least 45 deg  met
-stability           typical_cold            phase_margin_deg        80.09 deg    at least 45 deg  met
-stability           typical_hot             phase_margin_deg        79.09 deg    at least 45 deg  met
+stability           slow_cold_high_supply   phase_margin_deg        79.95 deg    at least 45 deg  met
+stability           fast_hot_low_supply     phase_margin_deg        79.02 deg    at least 45 deg  met
+stability           slow_cold_low_passives  phase_margin_deg        77.7 deg     at least 45 deg  met
+stability           fast_hot_high_passives  phase_margin_deg        80.93 deg    at least 45 deg  met
+stability           typical_cold            phase_margin_deg        80.06 deg    at least 45 deg  met
+stability           typical_hot             phase_margin_deg        79.07 deg    at least 45 deg  met
 startup             slow_cold_high_supply   settle_us               18.07 us     at most 50 us    met
 startup             fast_hot_low_supply     settle_us               10.65 us     at most 50 us    met
 startup             slow_cold_low_passives  settle_us               18.12 us     at most 50 us    met
@@ -98,8 +97,8 @@ signoff judged each row by its worst corner as follows.
 - ``balun_phase_imbalance``: 0.656753 deg (at most 5) at slow_cold_low_passives; 6 values from 0.023957 to 0.65675
 - ``case_filter_offset_minus``: 8.71577 mV (at least 8) at fast_hot_low_supply; 6 values from 8.7158 to 10.675
 - ``case_filter_offset_plus``: 8.1036 mV (at least 8) at fast_hot_low_supply; 6 values from 8.1036 to 10.466
-- ``case_tie``: 0.336747 mV (at most 0.5) at slow_cold_low_passives; 6 values from 0.070521 to 0.33675
+- ``case_tie``: 0.336747 mV (at most 0.5) at slow_cold_low_passives; 6 values from 0.070522 to 0.33675
 - ``noise``: 0.4392581 mV (at most 0.5) at typical_hot; 6 values from 0.30927 to 0.43926
 - ``s11``: -15.494 dB (at most -8) at fast_hot_low_supply; 6 values from -20.046 to -15.494
-- ``stability``: 77.73 deg (at least 45) at slow_cold_low_passives; 6 values from 77.73 to 80.95
+- ``stability``: 77.7 deg (at least 45) at slow_cold_low_passives; 6 values from 77.7 to 80.93
 - ``startup``: 18.125 us (at most 50) at slow_cold_low_passives; 6 values from 10.05 to 18.125

@@ -484,7 +484,9 @@ to its drawn blocks, on commit a576d21 with that change to its
 configuration. Every one of its 54 figures was met. The closest is the
 filter-offset case at fast_hot_low_supply, 8.10 mV against 8 mV. Its
 comparator still had the standard-threshold cross pair of note 27, but
-none of its benches clocks the comparator.
+none of its benches clocks the comparator. It ran once more on commit
+eedb783, with the DAC of note 28, and again met all 54 figures with the
+same closest case; the stability margins moved by at most 0.03 deg.
 
 30. Trim under a carrier
 ------------------------
