@@ -499,3 +499,66 @@ the searches found without a carrier (0 steps), with a threshold error of
 run took 2.0 hours while other simulations shared the machine, against
 about 75 minutes estimated alone.
 
+31. Comparator supply current
+-----------------------------
+
+The comparator draws about 0.95 uA at tt against its 0.6 uA share of the
+receiver's current. Its latch copies mirror the preamplifier loads at all
+times, so while clk is low each copy sinks its full current through its
+precharge device, and while clk is high the copy under the node that stays
+high sinks its current through the cross pair. Four attempts were run, and
+none is in the design.
+
+* A clocked NMOS at each copy's source. While clk was low the copies'
+  sources drifted up to about 0.15 V, and their fall at each rising edge
+  pulled the sum nodes down by about 40 mV at slow_cold. On the extracted
+  comparator the latch nodes then reached 0.9 V 72 ns after the edge,
+  against 49 ns before, and the ``decide`` bench got 1 decision wrong at tt
+  and 2 at slow_cold.
+* Clocked NMOS switches between each latch node and its copy's drain
+  (xstart_p, xstart_n), so the copy's source stays at vss and the copy
+  stops once its drain has emptied. The comparator's current fell to
+  0.718 uA. With the earlier DAC, ``signoff run signoff/comparator.toml``
+  passed DRC, LVS and the decision row at all three corners. With the DAC
+  of note 28 the decision row got 1 wrong at fast_hot, the first decision
+  at code 129 after two at code 128. A sweep of the filter side between the
+  thresholds of codes 129 and 128, in tenths of a step, found that wrong
+  decision at half a step only, and one more at an unscored edge a fifth of
+  a step under the trip point. The unchanged latch made no wrong decision
+  from a tenth to seven tenths of a step in the same sweep.
+* With those switches, an NMOS in series, its gate on the opposite latch
+  node, that stops the copy under the high node once the other node has
+  fallen (schematic). 0.648 uA, but 3 wrong decisions at fast_hot and the
+  trip point 52 mV from the threshold.
+* The same with the set and clear inverters' PMOS 1 um long (schematic).
+  0.562 uA, no wrong decision at slow_cold, but 2 wrong at fast_hot and the
+  trip point 5.6 mV from the threshold.
+
+The figures below come from the runs named beside them, on the work tree of
+the second attempt with the earlier DAC. The comparator's own current was
+taken from a transient of its schematic alone at tt, with the bias block and
+the DAC's schematic on a separate supply and the filter side held 5 mV
+either side of ref_n, averaged over ten clock periods. The receiver's
+figures come from ``signoff sim`` on ``signoff/lufbal.toml`` and
+``signoff/cases.toml`` at tt with the drawn blocks extracted.
+
+==================================  ========  ========  ====================
+Figure                              Before    Switches  Run
+==================================  ========  ========  ====================
+Comparator supply current, tt       0.946 uA  0.718 uA  comparator transient
+Receiver supply current, tt         10.55 uA  10.32 uA  ``current``
+Threshold error, worse of two, tt             0.23 mV   ``trim --samples 2``
+Code error, worse of two, tt                  0 steps   ``trim --samples 2``
+Tie case, filter output change, tt            0.13 mV   ``case_tie``
+==================================  ========  ========  ====================
+
+With the drain switches the comparator draws 0.50 uA while clk is low,
+which is the reference and the four tails, and 0.70 uA while clk is high
+after the decision. Each rising edge adds about 80 fC, of which about 35 fC
+flows while the falling latch node passes the set or clear inverter. A ramp
+of the filter side through the trip point at slow_cold, in the trim bench's
+steps as in note 27, found one rise of the decision on the way up, but on
+the way down the decision fell, rose and fell again over 0.4 mV.
+
+The comparator therefore stays at 0.95 uA. The receiver's supply current
+meets its limit, and the comparator's share stays open in the pending list.
