@@ -562,3 +562,38 @@ the way down the decision fell, rose and fell again over 0.4 mV.
 
 The comparator therefore stays at 0.95 uA. The receiver's supply current
 meets its limit, and the comparator's share stays open in the pending list.
+
+32. Supply step over mismatch
+-----------------------------
+
+The supply-step case meets its rows on the nominal sample at every corner,
+but ``signoff sim signoff/cases.toml case_supply_step --corner tt --samples
+4`` on commit 8be078f found a threshold moved by up to 3.80 mV at 1.98 V
+(sample 2) and 1.20 mV at 1.62 V, against 1.5 mV. Samples 1, 3 and 4 left at
+most 0.61, 0.77 and 1.67 mV.
+
+Operating points of sample 2 with the tie on and its trimmed code 85 set
+split the move. The filter's idle level, -32.86 mV at 1.8 V, moved by
+-1.42 mV at 1.98 V and +1.47 mV at 1.62 V, about 4% of itself, while the
+DAC's threshold moved by under 0.1 mV. At 1.62 V the idle level explains
+the whole move of -1.53 mV. At 1.98 V about 2 mV more comes from the
+comparator's decision itself.
+
+The comparator alone moves far less. Over 12 mismatch samples of the
+comparator's schematic at tt, with offsets up to 40 mV, its trip point moved
+by at most 0.25 mV at 1.62 V and 0.75 mV at 1.98 V on the ``decide`` bench,
+and threshold shifts of single devices gave the same offset at all three
+supplies. Its offset is set by the weak-inversion load and copy mirror,
+whose threshold mismatch reaches the input about six times larger, some
+20 mV sigma of the 21.9 mV in all. Three attempts to lower it are on
+record: copies of four times the area (note 25), the double-tail latch with
+l=20 mirrors (note 27), and loads and copies of w=0.42, l=10 on the
+schematic, which lowered the sigma to 16.8 mV over the same 12 samples and
+kept the decisions right at the three corners, but left the supply move
+unchanged. None of them is in the design, because the move comes mostly
+from the filter's idle level and the decision at the high supply.
+
+The planned retrim every 2^20 cycles trims again at the new supply, so a
+supply step then leaves this error for at most 0.66 s. Until the sequencer
+has it, the case over mismatch stays open in the pending list.
+

@@ -13,7 +13,7 @@ specification, and each finding below was shown with a concrete failing case.
 A second reading of the plan added findings K to M. The first transistor cut
 was then run and read (findings O to Q), and the revised plan was read once
 more by a reviewer with no part in it (findings R to W). The drawn DAC
-added finding X. The table gives the fix now
+added finding X, and the supply-step case over mismatch finding Y. The table gives the fix now
 in the design, the run that covers each finding, and its status at the last
 sign-off run named in the README.
 
@@ -220,3 +220,13 @@ The findings and their status are listed in the table below.
        one row's line to ref_p, so a row change swings only ref_p.
      - dac_settle bench on the drawn DAC, three corners
      - met, see the DAC's configuration
+   * - Y
+     - After a trim at 1.8 V, a supply step moves the threshold of a
+       mismatch sample by up to 3.8 mV at tt, because the filter's idle
+       offset and the comparator's decision move with supply.
+     - serious
+     - Not built yet. The retrim every 2^20 cycles trims again at the new
+       supply.
+     - supply-step case over four samples at tt, by hand
+     - open, see the pending list
+
