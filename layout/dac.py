@@ -200,6 +200,9 @@ def string_row(cell, plan, row):
 
 
 def gate_pad(cell, x, base):
+    # Each gate has its own contact. One poly line along the row would carry
+    # about 74 times its gates' area in sidewall, against the kit's antenna
+    # limit of 50.
     low, high = base + SELECT_LINE[0], base + SELECT_LINE[1]
     rect(cell, "poly", x - 0.165, low, x + 0.165, high)
     rect(cell, "npc", x - 0.185, low - 0.02, x + 0.185, high + 0.02)
