@@ -26,7 +26,7 @@ project cases and the drawn blocks' own verdicts. They are written by
 
 <!-- results: written by doc/results.py from the last signoff run -->
 
-From `signoff run signoff/lufbal.toml` on 2026-12-25 19:14 UTC, at commit 3844fcb, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff reports as 'on the schematic', and the coils are a model off the core. The noise figure is a `.noise` estimate.
+From `signoff run signoff/lufbal.toml` on 2026-12-25 23:28 UTC, at commit b34d3b8, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff reports as 'on the schematic', and the coils are a model off the core. The noise figure is a `.noise` estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,10 +38,10 @@ From `signoff run signoff/lufbal.toml` on 2026-12-25 19:14 UTC, at commit 3844fc
 | Balun phase imbalance from 180 deg at 2.45 GHz, detector load, capacitor mismatch | at most 5 | 1.1185 | deg | fast_hot sample 12 | 0.00053529 | 1.1185 | met on the schematic |
 | Input S11 at 2.45 GHz, 50 ohm source (extracted core once drawn) | at most -8 | -15.494 | dB | fast_hot | -20.047 | -15.494 | met on the schematic |
 | Input S11 at 2.45 GHz, stretch goal | at most -12 | -15.494 | dB | fast_hot | -20.047 | -15.494 | met on the schematic (stretch) |
-| Magnitude of trimmed threshold less idle level less 4 mV, at the comparator input (schematic) | at most 1.5 | 0.8906 | mV | slow_cold sample 4 | 0.0156 | 0.8906 | met on the schematic |
+| Magnitude of trimmed threshold less idle level less 4 mV, at the comparator input (schematic) | at most 1.5 | 0.7656 | mV | tt sample 3 | 0.0156 | 0.7656 | met on the schematic |
 | Magnitude of sequencer code less swept best code | at most 1 | 1 | steps | tt sample 3 | 0 | 1 | met on the schematic |
 | Noise at the comparator input, 1 kHz to 10 MHz, 85 C (.noise estimate) | at most 0.5 | 0.46174 | mV | fast_hot temp=85 | 0.413 | 0.46174 | met on the schematic |
-| Least phase margin over every feedback loop in the receiver | at least 45 | 78.79 | deg | fast_hot | 78.79 | 80.25 | met on the schematic |
+| Least phase margin over every feedback loop in the receiver | at least 45 | 78.75 | deg | fast_hot | 78.75 | 80.23 | met on the schematic |
 | Supply ramp to every bias current within 10% of its final value | at most 50 | 20 | us | slow_cold | 9.475 | 20 | met on the schematic |
 | 12-bit patterns recovered of 1000 at -32 dBm (model, this corner's block parameters) | at least 99 |  | % |  |  |  | not measured |
 | Least input power with 99% of patterns recovered (model), stretch goal | at most -35 |  | dBm |  |  |  | not measured (stretch) |
@@ -54,17 +54,17 @@ From `signoff run signoff/lufbal.toml` on 2026-12-25 19:14 UTC, at commit 3844fc
 | Filter small-signal gain change over plus and minus 100 mV of output offset (schematic) | at most 15 | 9.2687 | % | slow_cold | 4.3994 | 9.2687 | met on the schematic |
 | Filter pole shift over plus and minus 100 mV of output offset, either pole (schematic) | at most 15 | 0.4354 | % | fast_hot | 0.1816 | 0.4354 | met on the schematic |
 
-The project cases, from `signoff run signoff/cases.toml` on 2026-12-25 19:18 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
+The project cases, from `signoff run signoff/cases.toml` on 2026-12-25 23:33 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Project case: with the tie on, a 3 us burst at -32 dBm moves the filter output by less than half a DAC step, over the burst and 1 us after it | at most 0.5 | 0.37928 | mV | slow_cold | 0.070045 | 0.37928 | met on the schematic |
+| Project case: with the tie on, a 3 us burst at -32 dBm moves the filter output by less than half a DAC step, over the burst and 1 us after it | at most 0.5 | 0.37928 | mV | slow_cold | 0.070079 | 0.37928 | met on the schematic |
 | Project case: burst rise at -32 dBm over 3 us with a detector offset held for +90 mV idle at the filter output | at least 8 | 9.0338 | mV | slow_cold | 9.0338 | 10.381 | met on the schematic |
 | Project case: burst rise at -32 dBm over 3 us with a detector offset held for -90 mV idle at the filter output | at least 8 | 9.1246 | mV | slow_cold | 9.1246 | 10.525 | met on the schematic |
-| Project case: threshold error after a trim with plus 5 mV held at the filter input (about 100 mV at its output) | at most 1.5 | 0.4531 | mV | fast_hot | 0.0156 | 0.4531 | met on the schematic |
-| Project case: threshold error after a trim with minus 5 mV held at the filter input | at most 1.5 | 0.4844 | mV | fast_hot | 0.3594 | 0.4844 | met on the schematic |
+| Project case: threshold error after a trim with plus 5 mV held at the filter input (about 100 mV at its output) | at most 1.5 | 0.4844 | mV | fast_hot | 0.0156 | 0.4844 | met on the schematic |
+| Project case: threshold error after a trim with minus 5 mV held at the filter input | at most 1.5 | 0.4844 | mV | tt | 0.3594 | 0.4844 | met on the schematic |
 | Project case: threshold error at 1.62 V with the code trimmed at 1.8 V | at most 1.5 | 0.4844 | mV | slow_cold | 0.0469 | 0.4844 | met on the schematic |
-| Project case: threshold error at 1.98 V with the code trimmed at 1.8 V | at most 1.5 | 0.6094 | mV | fast_hot | 0.2344 | 0.6094 | met on the schematic |
+| Project case: threshold error at 1.98 V with the code trimmed at 1.8 V | at most 1.5 | 0.6094 | mV | fast_hot | 0.2031 | 0.6094 | met on the schematic |
 | Project case: threshold error at -40 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.4531 | mV | tt | 0.4531 | 0.4531 | met on the schematic |
 | Project case: threshold error at 85 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.1406 | mV | tt | 0.1406 | 0.1406 | met on the schematic |
 | Project case: code of a power-up trim from a supply ramp less the TEST trim's code | at most 1 | 0 | steps | slow_cold | 0 | 0 | met on the schematic |
@@ -74,7 +74,7 @@ Each drawn block has a sign-off of its own, with DRC, LVS, extraction and one ro
 | Block | Configuration | Verdict |
 |---|---|---|
 | balun | `signoff/balun.toml` | PASS |
-| dac | `signoff/dac.toml` | OPEN |
+| dac | `signoff/dac.toml` | PASS |
 | detector | `signoff/detector.toml` | PASS |
 | filter | `signoff/filter.toml` | PASS |
 | comparator | `signoff/comparator.toml` | PASS |
@@ -172,23 +172,26 @@ taken from the transistors alone.
 
 ## 5. Bench times
 
-The times below are wall times from the receiver's sign-off run in the CI
-run of commit 3844fcb, on this project's 8-core machine while the other
-configurations ran beside it, so they are longer than each run's CPU time.
+The times below are wall times from the CI run of commit b34d3b8, on this
+project's 8-core machine while the other configurations ran beside it, so
+they are longer than each run's CPU time. The last two rows come from the
+DAC's and the comparator's own configurations.
 
 | Bench | Form | Time |
 |---|---|---|
-| `receive` | deck with the co-simulated sequencer | about 32 min a corner |
-| `trim` | command, one sample | 3.9 min median, 7.4 min at most |
-| `current` | deck with the co-simulated sequencer | 6.7 min |
-| `startup` | deck | up to 1.9 min |
+| `receive` | deck with the co-simulated sequencer | about 27 min a corner |
+| `trim` | command, one sample | 3.4 min median, 6.9 min at most |
+| `current` | deck with the co-simulated sequencer | 6.4 min |
+| `startup` | deck | up to 2.3 min |
 | `filter_sweep` | deck, DC and AC | about 1 min at slow_cold |
-| `stability` | command, two loops | up to 34 s |
-| `noise` | deck, `.noise` | 4 s |
+| `stability` | command, two loops | up to 30 s |
+| `noise` | deck, `.noise` | about 5 s |
 | `balun`, `match` | deck, AC | about 1 s a run |
+| `dac_settle` | deck, drawn DAC | 7.5 min a corner |
+| `decide` | deck, drawn comparator | 5 to 6.5 min a corner |
 
-That run of `signoff run signoff/lufbal.toml` took about 47 minutes. CI runs
-the seven configurations side by side, and the whole `.ci/run` took 51
+That run of `signoff run signoff/lufbal.toml` took about 41 minutes. CI runs
+the seven configurations side by side, and the whole `.ci/run` took 46
 minutes on a clean clone with an empty HOME, against the 30 minutes that CI
 aims at. The trim's 60 samples and the three receive runs take most of it.
 `make carrier-trim` took 2.0 hours beside other simulations, and `make
