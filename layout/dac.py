@@ -65,6 +65,11 @@ def size(devices, name):
     return parameters
 
 
+def direction(row):
+    # even rows run left to right
+    return 1 if row % 2 == 0 else -1
+
+
 class Plan:
     def __init__(self, devices):
         unit = size(devices, "xr1")
@@ -84,8 +89,7 @@ class Plan:
         return tap * self.pitch if row % 2 == 0 else (COLUMNS - tap) * self.pitch
 
     def source_x(self, row, tap):
-        direction = 1 if row % 2 == 0 else -1
-        return self.junction_x(row, tap) + direction * SOURCE_OFFSET
+        return self.junction_x(row, tap) + direction(row) * SOURCE_OFFSET
 
 
 # ============================================================================
@@ -148,15 +152,15 @@ def string_row(cell, plan, row):
 
     # switches, source on the junction, gate to its column select and
     # drain up to the row line
-    direction = 1 if row % 2 == 0 else -1
+    sense = direction(row)
     line_start = plan.edge
     for tap in range(COLUMNS):
         column = tap if row % 2 == 0 else COLUMNS - 1 - tap
         source_x = plan.source_x(row, tap)
-        gate_x = source_x + direction * (kit.CONTACT_OFFSET + plan.switch_l / 2)
+        gate_x = source_x + sense * (kit.CONTACT_OFFSET + plan.switch_l / 2)
         low, high, poly = kit.mosfet(cell, "nfet", gate_x, base + SWITCH_Y,
                                      plan.switch_w, plan.switch_l)
-        source, drain = (low, high) if direction > 0 else (high, low)
+        source, drain = (low, high) if sense > 0 else (high, low)
         gate_pad(cell, gate_x, base)
         rect(cell, "poly", poly[0], base + SELECT_LINE[0], poly[2], poly[1])
 
@@ -170,7 +174,7 @@ def string_row(cell, plan, row):
         via1(cell, column_x, base + (SELECT_LINE[0] + SELECT_LINE[1]) / 2)
 
         drain_x = (drain[0] + drain[2]) / 2
-        a, b = sorted((drain_x, drain_x + direction * 0.56))
+        a, b = sorted((drain_x, drain_x + sense * 0.56))
         stack(cell, (a, base + SWITCH_Y - 0.25, b, base + SWITCH_Y + 0.25), "met1", "met3")
         line_start = min(line_start, a)
 
@@ -214,8 +218,7 @@ def gate_pad(cell, x, base):
 def strap_box(plan, row, y_from):
     # up the junction side of the row's first switch, clear of its gate pad
     junction = plan.junction_x(row, 0)
-    direction = 1 if row % 2 == 0 else -1
-    a, b = sorted(junction + direction * reach for reach in STRAP_REACH)
+    a, b = sorted(junction + direction(row) * reach for reach in STRAP_REACH)
     return (a, y_from, b, row * ROW_PITCH + SWITCH_Y + 0.1)
 
 
