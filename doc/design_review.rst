@@ -39,7 +39,7 @@ The findings and their status are listed in the table below.
      - Loss-compensating shunts at the primary nodes, output Cs returned to
        ret, both output networks fitted at all three corners.
      - balun bench, three corners, 20 samples
-     - met on the schematic
+     - met on the extracted balun, see the README's results
    * - B
      - Balun loss and an early last clock edge leave the filter output under
        8 mV at 85 C.
@@ -64,7 +64,8 @@ The findings and their status are listed in the table below.
        ss, 1.62 V and -40 C; the search repeats until two codes agree.
      - receive prints the idle level before and after TRIM_DONE; project case
        with the tie under a burst
-     - shunt built; burst case met, full carrier trim not built
+     - shunt built; burst case met; carrier trim met at tt, see
+       doc/carrier_trim.rst
    * - E
      - Subthreshold comparator pairs are linear to about 54 mV at -40 C, so
        the four added codes change weight at large offsets.
@@ -139,7 +140,7 @@ The findings and their status are listed in the table below.
      - serious
      - ref_n moves up by half a step (tap 128.5) while trim is high.
      - trim at every corner
-     - fixed; the trim rows are open for other reasons, see the pending list
+     - fixed; the trim rows are met, see the README's results
    * - O
      - Noise of 1.12 to 1.25 mV at the comparator input at 85 C, mostly from
        the filter's NMOS sinks and the detector's loads and pairs.
