@@ -26,7 +26,7 @@ project cases and the drawn blocks' own verdicts. They are written by
 
 <!-- results: written by doc/results.py from the last signoff run -->
 
-From `signoff run signoff/lufbal.toml` on 2026-12-26 00:25 UTC, at commit 27b3b2d, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. The noise figure is a `.noise` estimate.
+From `signoff run signoff/lufbal.toml` on 2026-12-26 01:21 UTC, at commit 5528e4d, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. The noise figure is a `.noise` estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ From `signoff run signoff/lufbal.toml` on 2026-12-26 00:25 UTC, at commit 27b3b2
 | Filter small-signal gain change over plus and minus 100 mV of output offset (schematic) | at most 15 | 9.2687 | % | slow_cold | 4.3994 | 9.2687 | met on the schematic | extracted core |
 | Filter pole shift over plus and minus 100 mV of output offset, either pole (schematic) | at most 15 | 0.4354 | % | fast_hot | 0.1816 | 0.4354 | met on the schematic | extracted core |
 
-The project cases, from `signoff run signoff/cases.toml` on 2026-12-26 00:29 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
+The project cases, from `signoff run signoff/cases.toml` on 2026-12-26 01:25 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
