@@ -124,8 +124,8 @@ xmnf3    legflt       ndiode       vss          vss  sky130_fd_pr__nfet_01v8    
 xmnf4    legflt       ndiode       vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnf5    legflt       ndiode       vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmncf    ibias_flt    ncascode     legflt       vss  sky130_fd_pr__nfet_01v8     w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58         $ cascode, same density as xmnc2
-xmnc1    legcmp       ndiode       vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ 0.1 uA from the comparator
-xmncc    ibias_cmp    ncascode     legcmp       vss  sky130_fd_pr__nfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ cascode, same density as xmnc2
+xmnc1    legcmp       ndiode       vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 0.05 uA from the comparator
+xmncc    ibias_cmp    ncascode     legcmp       vss  sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ cascode, same density as xmnc2
 
 * ----------------------------------------------------------------------------
 * Wire load estimate

@@ -7,53 +7,67 @@
 * ============================================================================
 * Bias and tails
 * ============================================================================
-
-* equal large mirror devices for tail match
-xreference    ibias      ibias vdd vdd sky130_fd_pr__pfet_01v8     w=4    l=5    ad=1.16   as=1.16   pd=8.58 ps=8.58 $ 20 um2 for tail match
-xtail_out_p   tail_out_p ibias vdd vdd sky130_fd_pr__pfet_01v8     w=4    l=5    ad=1.16   as=1.16   pd=8.58 ps=8.58 $ same as reference
-xtail_out_n   tail_out_n ibias vdd vdd sky130_fd_pr__pfet_01v8     w=4    l=5    ad=1.16   as=1.16   pd=8.58 ps=8.58 $ same as reference
-xtail_ref_p   tail_ref_p ibias vdd vdd sky130_fd_pr__pfet_01v8     w=4    l=5    ad=1.16   as=1.16   pd=8.58 ps=8.58 $ same as reference
-xtail_ref_n   tail_ref_n ibias vdd vdd sky130_fd_pr__pfet_01v8     w=4    l=5    ad=1.16   as=1.16   pd=8.58 ps=8.58 $ same as reference
+xreference    ibias      ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 0.05 uA from the bias block, one unit
+xtail_out1    tail_out   ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ five units a pair, 0.25 uA
+xtail_out2    tail_out   ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xtail_out3    tail_out   ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xtail_out4    tail_out   ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xtail_out5    tail_out   ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xtail_ref1    tail_ref   ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ matches the filter pair's tail
+xtail_ref2    tail_ref   ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xtail_ref3    tail_ref   ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xtail_ref4    tail_ref   ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xtail_ref5    tail_ref   ibias      vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=5    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ============================================================================
 * Input pairs
 * ============================================================================
-
-* Low-threshold PMOS keeps the sources below 1.4 V at slow_cold with the
-* inputs near 0.45 V. Each device sits in its own well tied to its source.
+* Standard-threshold PMOS keeps the tails' drains near 1.3 V, so the sum
+* nodes have room to swing at fast_hot. Each pair sits in its own well at
+* its tail.
 
 * filter pair
-xin_out_p     sum_n out_p tail_out_p tail_out_p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 1/19, strong inversion for 130 mV range
-xin_out_n     sum_p out_n tail_out_n tail_out_n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 1/19, strong inversion for 130 mV range
-xdegenerate_out tail_out_p tail_out_n vss sky130_fd_pr__res_high_po w=0.35 l=300                                       $ about 300 kOhm, flattens the ends
+xin_out_p     sum_n      out_p      src_out_p  tail_out sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 for offset, near weak inversion for noise
+xin_out_n     sum_p      out_n      src_out_n  tail_out sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xin_out_p
+xdeg_out_p    src_out_p  tail_out   vss sky130_fd_pr__res_high_po w=0.35 l=100                                          $ about 100 kOhm, widens the range
+xdeg_out_n    src_out_n  tail_out   vss sky130_fd_pr__res_high_po w=0.35 l=100                                          $ matches xdeg_out_p
 
 * threshold pair
-xin_ref_p     sum_p ref_p tail_ref_p tail_ref_p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of filter pair
-xin_ref_n     sum_n ref_n tail_ref_n tail_ref_n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of filter pair
-xdegenerate_ref tail_ref_p tail_ref_n vss sky130_fd_pr__res_high_po w=0.35 l=300                                       $ copy of filter pair
+xin_ref_p     sum_p      ref_p      src_ref_p  tail_ref sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of filter pair
+xin_ref_n     sum_n      ref_n      src_ref_n  tail_ref sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of filter pair
+xdeg_ref_p    src_ref_p  tail_ref   vss sky130_fd_pr__res_high_po w=0.35 l=100                                          $ copy of filter pair
+xdeg_ref_n    src_ref_n  tail_ref   vss sky130_fd_pr__res_high_po w=0.35 l=100                                          $ copy of filter pair
 
 * ============================================================================
 * Preamplifier loads
 * ============================================================================
-* Diode loads keep the pairs' drains, and so their tails, still. A latch on
-* the pairs' drains let the winning drain rise until its device starved, and
-* the tail's jump kicked the filter output by several mV through the gate.
-xload_p       sum_p      sum_p      vss        vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58 ps=2.58 $ long diode near 0.5 V
-xload_n       sum_n      sum_n      vss        vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58 ps=2.58 $ matches xload_p
+* The sinks carry the pairs' current, and their gates sit at the sense
+* resistors' centre, so they hold the common level and leave the
+* differential load to the resistors. Source resistors keep the sinks'
+* current noise near that of a resistor with the same drop. The sense
+* resistors' own capacitance, with the latch inputs, sets the pole.
+xsink_p       sum_p      centre     sink_p     vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.25 uA, both pairs' share
+xsink_n       sum_n      centre     sink_n     vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xsink_p
+xsource_p     sink_p     vss        vss sky130_fd_pr__res_high_po w=0.35 l=1000                                        $ about 1 MOhm, 0.3 V drop
+xsource_n     sink_n     vss        vss sky130_fd_pr__res_high_po w=0.35 l=1000                                        $ matches xsource_p
+xsense_p      sum_p      centre     vss sky130_fd_pr__res_high_po w=0.35 l=2600                                        $ about 2.6 MOhm, gain near 4 at tt
+xsense_n      sum_n      centre     vss sky130_fd_pr__res_high_po w=0.35 l=2600                                        $ matches xsense_p
 
 * ============================================================================
 * Latch
 * ============================================================================
 * Both nodes are precharged to vdd while clk is low. When clk rises the
-* copies of the pairs' currents discharge them together, the difference
-* integrates, and the PMOS pair regenerates once the nodes fall by its
-* threshold. The pairs give only about 0.8 nA a mV, so a latch released at
-* its balance point was decided by switch charge instead. The pair has a low
-* threshold, because at slow_cold a standard PMOS began to regenerate only
-* when the nodes reached the inverters' trip point, and decisions near the
-* threshold then alternated.
-xcopy_p       latch_p    sum_p      vss        vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58 ps=2.58 $ copies xload_p
-xcopy_n       latch_n    sum_n      vss        vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58 ps=2.58 $ copies xload_n
+* copies discharge them together, the difference integrates, and the PMOS
+* pair regenerates once the nodes fall by its threshold. Each copy is a
+* third of its sink on a resistor with the same drop, so its current
+* follows the sink's over corners. The pair has a low threshold,
+* because at slow_cold a standard PMOS began to regenerate only when the
+* nodes reached the inverters' trip point, and decisions near the threshold
+* then alternated.
+xcopy_p       latch_p    sum_p      copy_p     vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of xsink_p
+xcopy_n       latch_n    sum_n      copy_n     vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xcopy_p
+xcopy_source_p copy_p    vss        vss sky130_fd_pr__res_high_po w=0.35 l=3000                                        $ three times xsource_p, same drop
+xcopy_source_n copy_n    vss        vss sky130_fd_pr__res_high_po w=0.35 l=3000                                        $ matches xcopy_source_p
 xcross_p      latch_p    latch_n    vdd        vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, regenerates before the inverters trip at slow_cold
 xcross_n      latch_n    latch_p    vdd        vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xcross_p
 xprecharge_p  latch_p    clk        vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while clk is low
@@ -64,11 +78,13 @@ xprecharge_n  latch_n    clk        vdd        vdd sky130_fd_pr__pfet_01v8 w=0.4
 * ============================================================================
 * The latch nodes see only inverter inputs, and every inverter starts each
 * evaluation with its output low, so their load never depends on the last
-* decision.
-xset_p        set        latch_p    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xset_n        set        latch_p    vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xclear_p      clear      latch_n    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xclear_n      clear      latch_n    vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+* decision. The copies pull a latch node down slowly, so the set and clear
+* inverters are long, to keep their crowbar current small while it passes
+* their trip point.
+xset_p        set        latch_p    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, less crowbar on the slow fall
+xset_n        set        latch_p    vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xset_p
+xclear_p      clear      latch_n    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xset_p
+xclear_n      clear      latch_n    vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xset_p
 
 * NOR hold latch, set and clear active high
 xhold_p1      hold_mid   clear      vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic

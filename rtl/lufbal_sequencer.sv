@@ -66,7 +66,7 @@ module lufbal_sequencer (
 
   logic [9:0] count;
   logic [2:0] bit_index;
-  logic       phase;
+  logic [1:0] phase;
   logic [2:0] searches;
   logic [7:0] previous;
   logic [7:0] decided;
@@ -94,7 +94,7 @@ module lufbal_sequencer (
       state     <= WAITING;
       count     <= POWER_UP_WAIT;
       bit_index <= 3'd7;
-      phase     <= 1'b0;
+      phase     <= 2'd0;
       searches  <= 3'd0;
       previous  <= MID_CODE;
       code      <= MID_CODE;
@@ -105,7 +105,7 @@ module lufbal_sequencer (
       state     <= WAITING;
       count     <= TEST_WAIT;
       bit_index <= 3'd7;
-      phase     <= 1'b0;
+      phase     <= 2'd0;
       searches  <= 3'd0;
       previous  <= MID_CODE;
       code      <= MID_CODE;
@@ -120,19 +120,20 @@ module lufbal_sequencer (
             state     <= SEARCHING;
             code      <= MID_CODE;
             bit_index <= 3'd7;
-            phase     <= 1'b0;
+            phase     <= 2'd0;
             trim      <= 1'b1;
           end else begin
             count <= count - 10'd1;
           end
         end
 
-        // The comparator decides on the edge after a code change and its
-        // register updates on the falling edge, so dout is read one full
-        // cycle after that.
+        // The preamplifier settles a code step for two cycles, so the
+        // comparator's decision is taken at the second edge after a code
+        // change. Its register updates on the falling edge, and dout is read
+        // at the third edge.
         SEARCHING: begin
-          phase <= ~phase;
-          if (phase) begin
+          phase <= (phase == 2'd2) ? 2'd0 : phase + 2'd1;
+          if (phase == 2'd2) begin
             if (bit_index != 3'd0) begin
               code      <= decided | (8'd1 << (bit_index - 3'd1));
               bit_index <= bit_index - 3'd1;
