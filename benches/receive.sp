@@ -5,6 +5,7 @@ Lufbal receive testbench
 
 .include ../cells/lufbal.spice
 .include sequencer.inc
+.option klu
 
 * ============================================================================
 * Timing and level

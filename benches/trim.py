@@ -127,7 +127,7 @@ COLUMNS = [f"col{index}" for index in range(16)]
 
 
 def deck(header, netlist, fixture):
-    return "\n".join(["* trim search", header, netlist, fixture, ".end"])
+    return "\n".join(["* trim search", header, ".option klu", netlist, fixture, ".end"])
 
 
 def blocks(filter_offset_mv=0.0, supply="{vdd}", clock_start=0, source=IDLE_SOURCE):
