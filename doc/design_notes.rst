@@ -597,3 +597,13 @@ The planned retrim every 2^20 cycles trims again at the new supply, so a
 supply step then leaves this error for at most 0.66 s. Until the sequencer
 has it, the case over mismatch stays open in the pending list.
 
+33. Maximum step of the trim searches
+-------------------------------------
+
+The trim's searches and its TEST trim run carry no carrier, so a run of the
+trim bench at tt raised their 25 ns maximum step to 100 and 300 ns, with KLU
+in both. Sample 1 took 21% less CPU time with the same codes and threshold
+error, but sample 2 took only 3% less, and its threshold at the trimmed code
+moved by 0.094 mV, three steps of the offset search. The marker pulses put
+eleven breakpoints in every clock period, and these set most of the time
+points whatever the maximum step. The step stays at 25 ns.
