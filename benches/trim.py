@@ -30,9 +30,9 @@ BLOCKS = """
 .param period = {period}
 vsupply  vdd      0        {supply}
 vclock   clk      0        pulse(0 {{vdd}} {clock_start} 1n 1n {{period/2 - 1n}} {{period}})
-vmarkfine markfine 0       pulse(0 1 0 5n 5n 5n {{period}})
+vmarkfine markfine 0       pulse(0 1 {marks_from:g} 5n 5n 5n {{period}})
 rmarkfine markfine 0       1meg
-vmarkwide markwide 0       pulse(0 1 20n 10n 10n 10n {{period}})
+vmarkwide markwide 0       pulse(0 1 {marks_wide:g} 10n 10n 10n {{period}})
 rmarkwide markwide 0       1meg
 {source}
 
@@ -53,7 +53,8 @@ catest_n atest_n 0 5p
 # reset at 1 us and TEST at 2 us. A power-up trim ramps the supply with reset
 # tied to it and TEST low, so the sequencer's own power-up wait runs. Its
 # clock starts once the ramp is over, as from a clock source on the same
-# supply.
+# supply. Its markers start 30 us before the wait ends, because no decision
+# is read during the wait and the markers set most of its time points.
 TEST_TRIM = """
 vreset   rst_n    0        pwl(0 0 1u 0 1.002u {vdd})
 vtest    test     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
@@ -65,6 +66,7 @@ vtest    test     0        0
 """
 RAMP = "pwl(0 0 10u {vdd})"
 RAMP_TIME = 10e-6
+MARKS_FROM = 480 * PERIOD
 
 SEQUENCED = """
 {controls}
@@ -130,10 +132,11 @@ def deck(header, netlist, fixture):
     return "\n".join(["* trim search", header, ".option klu", netlist, fixture, ".end"])
 
 
-def blocks(filter_offset_mv=0.0, supply="{vdd}", clock_start=0, source=IDLE_SOURCE):
+def blocks(filter_offset_mv=0.0, supply="{vdd}", clock_start=0, source=IDLE_SOURCE, marks_from=0.0):
     return BLOCKS.format(top=ROOT / "cells/lufbal.spice", period=PERIOD, rows=" ".join(ROWS), columns=" ".join(COLUMNS),
                          supply=supply, clock_start=clock_start, filter_offset_half=filter_offset_mv * 0.5e-3,
-                         filter_offset_low=-filter_offset_mv * 0.5e-3, source=source.strip())
+                         filter_offset_low=-filter_offset_mv * 0.5e-3, source=source.strip(),
+                         marks_from=marks_from, marks_wide=marks_from + 20e-9)
 
 
 def sequenced(folder, vdd, filter_offset_mv=0.0, power_up=False, carrier=False):
@@ -148,10 +151,12 @@ def sequenced(folder, vdd, filter_offset_mv=0.0, power_up=False, carrier=False):
     if power_up:
         # The idle level is read over the wait, after the 10 us ramp.
         controls, supply, start, stop, idle = POWER_UP_TRIM, RAMP.format(vdd=vdd), RAMP_TIME, 640 * PERIOD, ("250u", "300u")
+        marks_from = MARKS_FROM
     else:
         controls, supply, start, stop, idle = TEST_TRIM.format(vdd="{vdd}"), "{vdd}", 0, 96 * PERIOD, ("1.2u", "1.9u")
+        marks_from = 0.0
     source = carrier_source() if carrier else IDLE_SOURCE
-    return sequencer + blocks(filter_offset_mv, supply, start, source) + SEQUENCED.format(
+    return sequencer + blocks(filter_offset_mv, supply, start, source, marks_from) + SEQUENCED.format(
         controls=controls, columns_down=" ".join(reversed(COLUMNS)), rows_down=" ".join(reversed(ROWS)),
         stop=stop, done_level=0.95 * vdd, bits=bits, idle_from=idle[0], idle_to=idle[1])
 
