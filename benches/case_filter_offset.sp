@@ -4,6 +4,7 @@ Lufbal filter offset case testbench
 * ============================================================================
 
 .include ../cells/lufbal.spice
+.option klu
 
 * ============================================================================
 * Timing and level

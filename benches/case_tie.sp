@@ -4,6 +4,7 @@ Lufbal tie case testbench
 * ============================================================================
 
 .include ../cells/lufbal.spice
+.option klu
 
 * ============================================================================
 * Timing and level

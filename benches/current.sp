@@ -5,6 +5,7 @@ Lufbal supply current testbench
 
 .include ../cells/lufbal.spice
 .include sequencer.inc
+.option klu
 
 * ============================================================================
 * Timing

@@ -4,6 +4,7 @@ Lufbal start-up testbench
 * ============================================================================
 
 .include ../cells/lufbal.spice
+.option klu
 
 * ============================================================================
 * Timing
