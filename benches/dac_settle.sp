@@ -77,8 +77,10 @@ vcol15   col15   0      pwl(0 0 {flip} 0 {flip + 1n} {vdd} {back} {vdd} {back + 
 * ============================================================================
 * Filter output, its load resistance and pole capacitor
 * ============================================================================
-vout_p   drive_p 0     0.43
-vout_n   drive_n 0     0.43
+* The filter side sits midway between the thresholds of codes 128 and 192,
+* so each jump lands the preamplifier 32 mV from its balance.
+vout_p   drive_p 0     0.446
+vout_n   drive_n 0     0.414
 rout_p   drive_p out_p 447k
 rout_n   drive_n out_n 447k
 cout_p   out_p  0      1.5p
@@ -113,5 +115,23 @@ xdecide  out_p out_n clk dout trim
 .meas tran left_fl_mv  param='(flipped - settled_fl) * 1e3'
 .meas tran left_rt_mv  param='(returned - settled_rt) * 1e3'
 .meas tran settle_mv   param='max(max(abs(left_up_mv), abs(left_dn_mv)), max(abs(left_fl_mv), abs(left_rt_mv)))'
+
+* Preamplifier output at the deciding edge, two clocks after each jump,
+* read just before the edge so the latch's own swing stays out
+.meas tran decided_up  find par('v(xdecide.xcmp.sum_p) - v(xdecide.xcmp.sum_n)') at={first + 6*period - 2n}
+.meas tran steady_up   find par('v(xdecide.xcmp.sum_p) - v(xdecide.xcmp.sum_n)') at={first + 15*period - 2n}
+.meas tran decided_dn  find par('v(xdecide.xcmp.sum_p) - v(xdecide.xcmp.sum_n)') at={first + 18*period - 2n}
+.meas tran steady_dn   find par('v(xdecide.xcmp.sum_p) - v(xdecide.xcmp.sum_n)') at={first + 27*period - 2n}
+.meas tran preamp_gain param='(steady_dn - steady_up) / (settled_up - settled_dn)'
+.meas tran preamp_up_mv param='(decided_up - steady_up) / preamp_gain * 1e3'
+.meas tran preamp_dn_mv param='(decided_dn - steady_dn) / preamp_gain * 1e3'
+.meas tran preamp_settle_mv param='max(abs(preamp_up_mv), abs(preamp_dn_mv))'
+
+* Filter side against its source at the same edges
+.meas tran drive       find par('v(drive_p) - v(drive_n)') at={first + 6*period - 2n}
+.meas tran filter_up   find par('v(out_p) - v(out_n)') at={first + 6*period - 2n}
+.meas tran filter_dn   find par('v(out_p) - v(out_n)') at={first + 18*period - 2n}
+.meas tran filter_held find par('v(out_p) - v(out_n)') at={first + 15*period - 2n}
+.meas tran kick_mv     param='max(max(abs(filter_up - drive), abs(filter_dn - drive)), abs(filter_held - drive)) * 1e3'
 
 .end

@@ -4,7 +4,9 @@ Lufbal noise testbench
 * ============================================================================
 * Small-signal estimate with the comparator held in reset, since ngspice has
 * no periodic noise analysis. The 50 ohm source's own noise is included.
-* Every device's share goes to shares.txt for noiseshare.py.
+* Every device's share goes to shares.txt for noiseshare.py, and the shares
+* at the preamplifier output go to preamp.txt with its gain in gain.txt, so
+* that the comparator's own decision noise can be referred to its input.
 
 .include ../cells/lufbal.spice
 
@@ -38,5 +40,13 @@ setplot noise2
 let rms_mv = onoise_total * 1e3
 print rms_mv
 print all > shares.txt
+
+* preamplifier output
+noise v(xdut.xdecide.xcmp.sum_p, xdut.xdecide.xcmp.sum_n) vsource dec 40 1k 10meg 1
+setplot noise4
+print all > preamp.txt
+ac lin 1 1k 1k
+let preamp_gain = mag(v(xdut.xdecide.xcmp.sum_p) - v(xdut.xdecide.xcmp.sum_n)) / mag(v(xdut.out_p) - v(xdut.out_n))
+print preamp_gain > gain.txt
 .endc
 .end

@@ -1,5 +1,5 @@
 # ============================================================================
-# noiseshare.py     Largest device contributions to the receiver noise
+# noiseshare.py     Noise shares and the comparator's decision noise
 # ============================================================================
 
 import collections
@@ -11,6 +11,8 @@ import sys
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LARGEST = 5
+DECISION_PART = "xdut.xdecide."
+GAIN = re.compile(rf"(?m)^preamp_gain\s*=\s*({NUMBER})\s*$")
 
 # A device's total, not one of its parts: MOSFET totals end in the model
 # name, resistor totals in the body or head section.
@@ -63,12 +65,41 @@ def check(shares, whole):
         raise NoiseLogError(f"contributions add to {summed:.4g} V against a total of {whole:.4g} V")
 
 
+def gain(text):
+    match = GAIN.search(text)
+    if not match:
+        raise NoiseLogError("no preamp_gain in the log")
+    value = float(match[1])
+    if not value > 0:
+        raise NoiseLogError(f"preamplifier gain of {value:g}")
+    return value
+
+
+def comparator_noise(shares, preamp_gain, part=DECISION_PART):
+    """The comparator's and the DAC's own noise at the preamplifier output, in V
+    rms at the comparator input."""
+    own = [value for path, value in shares.items() if path.startswith(part)]
+    if not own:
+        raise NoiseLogError(f"no contributions under {part}")
+    return math.sqrt(sum(value ** 2 for value in own)) / preamp_gain
+
+
 def main():
-    text = (pathlib.Path(os.environ["SIGNOFF_DIR"]) / "shares.txt").read_text(errors="replace")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    text = (folder / "shares.txt").read_text(errors="replace")
     shares = contributions(text)
     check(shares, total(text))
     for path, value in largest(shares):
         print(f"{figure_name(path)} = {value * 1e3:.4f}")
+
+    # decision noise
+    preamp = (folder / "preamp.txt").read_text(errors="replace")
+    preamp_shares = contributions(preamp)
+    check(preamp_shares, total(preamp))
+    comparator = comparator_noise(preamp_shares, gain((folder / "gain.txt").read_text(errors="replace")))
+    filtered = total(text)
+    print(f"comparator_mv = {comparator * 1e3:.5f}")
+    print(f"decision_mv = {math.hypot(filtered, comparator) * 1e3:.5f}")
 
 
 if __name__ == "__main__":

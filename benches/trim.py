@@ -150,10 +150,10 @@ def sequenced(folder, vdd, filter_offset_mv=0.0, power_up=False, carrier=False):
     bits = "\n".join(f"let bit{bit} = v(code{bit})[last]\nprint bit{bit}" for bit in range(8))
     if power_up:
         # The idle level is read over the wait, after the 10 us ramp.
-        controls, supply, start, stop, idle = POWER_UP_TRIM, RAMP.format(vdd=vdd), RAMP_TIME, 640 * PERIOD, ("250u", "300u")
+        controls, supply, start, stop, idle = POWER_UP_TRIM, RAMP.format(vdd=vdd), RAMP_TIME, 704 * PERIOD, ("250u", "300u")
         marks_from = MARKS_FROM
     else:
-        controls, supply, start, stop, idle = TEST_TRIM.format(vdd="{vdd}"), "{vdd}", 0, 96 * PERIOD, ("1.2u", "1.9u")
+        controls, supply, start, stop, idle = TEST_TRIM.format(vdd="{vdd}"), "{vdd}", 0, 128 * PERIOD, ("1.2u", "1.9u")
         marks_from = 0.0
     source = carrier_source() if carrier else IDLE_SOURCE
     return sequencer + blocks(filter_offset_mv, supply, start, source, marks_from) + SEQUENCED.format(
@@ -204,7 +204,8 @@ class Searches:
     The transient stops and resumes around every decision, so the string and
     the comparator carry their state from one to the next as in the trim.
     A code or offset is set just after a rising edge, the comparator decides
-    on the next one, and its register has the result one period later.
+    on the second one after it, as in a search, and its register has the
+    result one period later.
     """
 
     def __init__(self, session, vdd):
@@ -236,7 +237,7 @@ class Searches:
             self.force(code, offset_mv)
             self.advance(PERIOD + 50e-9)
         self.force(code, offset_mv)
-        self.advance(self.time + 2 * PERIOD)
+        self.advance(self.time + 3 * PERIOD)
         self.runs += 1
         return int(self.session.value("v(dout)[length(v(dout)) - 1]") > 0.5 * self.vdd)
 

@@ -56,6 +56,14 @@ def test_shares_reproduce_the_total():
 def test_figure_names_drop_the_instance_and_mark_the_unit():
     assert noiseshare.figure_name("xdut.xrf.xdet.xrlp") == "share_xrf_xdet_xrlp_mv"
 
+def test_comparator_noise_keeps_its_own_devices_and_divides_by_gain():
+    shares = {"xdut.xdecide.xcmp.x1": 3e-4, "xdut.xdecide.xdac.x2": 4e-4, "xdut.xchannel.xflt.x3": 9e-4}
+    assert noiseshare.comparator_noise(shares, 4.0) == pytest.approx(5e-4 / 4.0, rel=1e-9)
+
+
+def test_gain_is_read_from_the_log():
+    assert noiseshare.gain("preamp_gain = 3.9500000e+00\n") == pytest.approx(3.95)
+
 # ============================================================================
 # Ordering
 # ============================================================================
@@ -85,3 +93,18 @@ def test_shares_that_do_not_add_up_fail():
     whole = noiseshare.total(text)
     with pytest.raises(noiseshare.NoiseLogError):
         noiseshare.check(noiseshare.contributions(text), 2 * whole)
+
+
+def test_missing_gain_fails():
+    with pytest.raises(noiseshare.NoiseLogError):
+        noiseshare.gain("gain = 3.9\n")
+
+
+def test_gain_of_zero_fails():
+    with pytest.raises(noiseshare.NoiseLogError):
+        noiseshare.gain("preamp_gain = 0.0\n")
+
+
+def test_comparator_noise_without_its_devices_fails():
+    with pytest.raises(noiseshare.NoiseLogError):
+        noiseshare.comparator_noise({"xdut.xchannel.xflt.x3": 9e-4}, 4.0)
