@@ -32,16 +32,23 @@ RISER_PITCH = 0.8
 RISER_WIDTH = 0.5
 ROW_GAP     = 1.0        # device end to the first track of its channel
 
-# Tails and input pairs, left to right. The filter side's devices are the
-# outer pair of each row and the threshold side's the inner pair, so both
-# pairs share a centroid. Each input device drives the sum node of its own
-# half, which keeps sum_n on the left and sum_p on the right.
-TAILS  = [None, "xtail_out_p", "xtail_ref_n", "xreference", "xtail_ref_p", "xtail_out_n", None]
-INPUTS = [None, "xin_out_p", "xin_ref_n", "xin_ref_p", "xin_out_n", None]
-LOADS  = [None, "xload_n", "xload_p", None]
-TAIL_PITCH  = 6.5
-INPUT_PITCH = 3.0
-LOAD_PITCH  = 3.0
+# Tails, left to right. Five units of each tail stand on either side of
+# the reference in the middle, at places whose positions sum to zero for
+# both tails, so both share the reference's centroid.
+TAILS = [None, "xtail_out1", "xtail_ref1", "xtail_ref2", "xtail_out2", "xtail_ref3", "xreference",
+         "xtail_out3", "xtail_out4", "xtail_ref4", "xtail_out5", "xtail_ref5", None]
+TAIL_PITCH = 4.0
+
+# Input pairs and sinks, left to right. The filter pair takes the outer
+# places and the threshold pair the inner ones, so both pairs share a
+# centroid. Each input device drives the sum node of its own half, which
+# keeps sum_n on the left and sum_p on the right. Each input device sits in
+# a well of its own, tied to its pair's tail beside its source stub.
+INPUTS      = [None, "xin_out_p", "xin_ref_n", "xin_ref_p", "xin_out_n", None]
+SINKS       = [None, "xsink_n", "xsink_p", None]
+INPUT_PITCH = 12.0
+SINK_PITCH  = 5.0
+WELL_TIE    = 0.6        # device edge to the well tie's stub
 
 # Latch, mirrored: (name, x, gate side), the right half only. The cross
 # pair's gate contacts face each other and reach the opposite drains by
@@ -55,6 +62,8 @@ TRIM_STUB   = 2.55          # dangling met1 on the met2 jumper's net, for equal 
 MIRROR = {
     "xcross_p": "xcross_n", "xprecharge_p": "xprecharge_n", "xset_p": "xclear_p",
     "xcopy_p": "xcopy_n", "xset_n": "xclear_n",
+    "xsense_p": "xsense_n", "xdeg_ref_p": "xdeg_ref_n", "xdeg_out_n": "xdeg_out_p",
+    "xsource_p": "xsource_n", "xcopy_source_p": "xcopy_source_n",
 }
 
 # Logic, one column each, PMOS above NMOS
@@ -77,10 +86,25 @@ COLUMNS = [
 COLUMN_PITCH = 2.2
 NMOS_SHIFT   = 0.5       # keeps the NMOS stubs between the PMOS ones in the shared channel
 
-# Degeneration resistors in pieces, each resistor in two mirrored halves
-PIECES         = 10
-RESISTOR_PITCH = 1.2
-BANK_MARGIN    = 2.5
+# Resistor bank, the right half from the centre line outwards, with a
+# dummy at the end. The left half is its mirror image. Every resistor is
+# cut into an even number of equal straight pieces, so both of its ends
+# land on the channel above the bank. The first node named is the inner end.
+BANK = [("xsense_p", "centre"), ("xdeg_ref_p", "tail_ref"), ("xdeg_out_n", "tail_out"),
+        ("xsource_p", "vss"), ("xcopy_source_p", "vss")]
+PIECE_LENGTH   = 96.0
+RESISTOR_PITCH = 0.9
+
+# Mirror nets rise at mirror places, left net first
+MIRROR_NETS  = [("sum_n", "sum_p"), ("clear", "set"), ("src_out_p", "src_out_n"), ("src_ref_n", "src_ref_p"),
+                ("sink_n", "sink_p"), ("copy_n", "copy_p")]
+# The mirror nets that reach the bank rise outside the logic rows, and
+# dout beside the clock, where it crosses none of their tracks in the
+# bank's channel.
+PAIR_RISERS  = {"sum_p": 20.0, "copy_p": 21.6, "sink_p": 23.2}
+DOUT_RISER   = 0.8
+OUTER_RISER  = 40.0      # the tails' and the centre's risers
+STUB_CLEARANCE = 0.9     # last track to the bank's upper heads
 
 # mirror pairs of ports leave at the top, the clock and output at the bottom
 TOP_PAIRS    = [("out_p", "out_n"), ("ref_n", "ref_p")]
@@ -96,13 +120,14 @@ def side_of(x):
 # Devices
 # ============================================================================
 def widen(cell, end):
-    # one row of contacts leaves met1 only 0.03 past its mcons across the row
+    # One row of contacts leaves met1 only 0.03 past its mcons across the
+    # row, and none along it for some widths.
     if end[2] - end[0] > end[3] - end[1]:
         y = (end[1] + end[3]) / 2
-        rect(cell, "met1", end[0], y - 0.145, end[2], y + 0.145)
+        rect(cell, "met1", end[0] - 0.05, y - 0.145, end[2] + 0.05, y + 0.145)
     else:
         x = (end[0] + end[2]) / 2
-        rect(cell, "met1", x - 0.145, end[1], x + 0.145, end[3])
+        rect(cell, "met1", x - 0.145, end[1] - 0.05, x + 0.145, end[3] + 0.05)
 
 
 def reach(w):
@@ -144,7 +169,7 @@ class Row:
         self.extent = [y, y]
         self.right = -1e9
 
-    def place(self, name, x, side, dummy_size=None, tap=None, gate_stub=True):
+    def place(self, name, x, side, dummy_size=None, gate_stub=True):
         if name is None:
             w, l = dummy_size
             drain, source, pads = fet(self.cell, self.kind, x, self.y, w, l, self.drain_up, side)
@@ -156,8 +181,6 @@ class Row:
             drain, source, pads = fet(self.cell, self.kind, x, self.y, w, l, self.drain_up, side)
             nets = (nodes[0], nodes[1], nodes[2])
         drain_net, gate_net, source_net = nets
-        if tap is not None:
-            source = tap(self.cell, source, x)
         toward_drain = 3 if self.drain_up else 1
         toward_source = 1 if self.drain_up else 3
         if drain_net:
@@ -166,6 +189,7 @@ class Row:
                 self.drain_side.drop(gate_net, (pad[0] + pad[2]) / 2, pad[toward_drain])
         self.source_side.drop(source_net, x, source[toward_source])
         self.sources.append((source_net, x))
+        self.last = (drain, source)
         self.extent = [min(self.extent[0], drain[1], source[1]), max(self.extent[1], drain[3], source[3])]
         self.right = max(self.right, abs(x) + reach(w) + 0.5)
         return pads
@@ -197,12 +221,19 @@ def tap_strip(cell, kind, x0, x1, y, sources, supply):
     return box
 
 
-def own_well(cell, source, x):
-    """Well tap beyond the source end, tied to it. Returns the tap's met1."""
+def own_well(cell, channel, source, x, w, side, net):
+    """Well of one input device with its tap beyond the source end.
+
+    The tap stays on li under the source stub and reaches the body's track
+    by a stub of its own on the centre line's side. Returns the well's top.
+    """
     y = source[3] + 0.55
-    tap = kit.well_tap(cell, (x - 0.3, y - 0.25, x + 0.3, y + 0.25))
-    rect(cell, "met1", x - 0.15, source[1], x + 0.15, tap[1] + 0.1)
-    return tap
+    box = (x - w / 2, y - 0.25, x + w / 2, y + 0.25)
+    kit.well_tap(cell, box, metal=False)
+    tie = x - side * (w / 2 - WELL_TIE)
+    kit.cut_array(cell, "mcon", (tie - 0.15, box[1], tie + 0.15, box[3]), 0.17, 0.19, 0.06)
+    channel.drop(net, tie, box[1])
+    return box[3] + 0.4
 
 
 def cross_jumpers(cell, pad_left, pad_right, drain_x, centre_y):
@@ -282,13 +313,13 @@ class Risers:
                 return x
         raise ValueError(f"no free riser place for {net}")
 
-    def route_pair(self, left, right, top=None, bottom=None):
+    def route_pair(self, left, right, top=None, bottom=None, near=None):
         """Risers of two mirror nets at mirror places, left net at x < 0."""
         left_channels, low, high, left_xs = self.span(left, top, bottom)
         right_channels, low2, high2, xs = self.span(right, top, bottom)
         if len(right_channels) < 2 and top is None and bottom is None:
             return None
-        start = max(xs[len(xs) // 2], RISER_PITCH)
+        start = max(xs[len(xs) // 2], RISER_PITCH) if near is None else near
         for k in range(400):
             x = kit.snap(start + (k + 1) // 2 * RISER_PITCH * (1 if k % 2 else -1))
             if x >= RISER_PITCH / 2 and self.free(x, low2, high2) and self.free(-x, low, high):
@@ -299,63 +330,84 @@ class Risers:
 
 
 # ============================================================================
-# Degeneration resistors
+# Resistor bank
 # ============================================================================
-def resistor_half(cell, devices, head_top, inner, side, top, bottom):
-    """One half of the bank, from inner outwards on one side.
+def piece_count(l):
+    # the fewest even number of pieces of at most PIECE_LENGTH on the grid
+    count = max(2, 2 * -int(-l // (2 * PIECE_LENGTH)))
+    while abs(kit.snap(l / count) * count - l) > 1e-6:
+        count += 2
+    return count
 
-    Slots from the inner edge: the threshold side's pieces, the filter
-    side's pieces and a dummy. Returns the outer edge of the half.
+
+def bank(cell, devices, body_top, channel, floor_gap):
+    """Draws both halves of the bank from the centre line outwards.
+
+    Returns the bank's outer edge and the bottom of its substrate tap.
     """
-    size = devices["xdegenerate_out"][2]
-    w = size["w"]
-    length = kit.snap(size["l"] / PIECES)
-    if abs(length * PIECES - size["l"]) > 1e-6:
-        raise ValueError("a degeneration resistor does not split into equal pieces")
-    half = PIECES // 2
-    body_top = head_top - kit.HEAD_LENGTH + 0.03
-    heads = []
-    for j in range(2 * half + 1):
-        x = side * (inner + j * RESISTOR_PITCH)
-        heads.append((x, kit.high_po(cell, x - w / 2, body_top - length, w, length, implants=False)))
-    xs = [x for x, pair in heads]
-    kit.resistor_implants(cell, (min(xs) - w / 2, body_top - length - kit.HEAD_LENGTH,
-                                 max(xs) + w / 2, body_top + kit.HEAD_LENGTH))
+    polys = []
+    lowest = body_top
+    edge = 0.0
+    straps = []
+    length = 0.0
+    for side in (1, -1):
+        slot = 0
+        for name, inner_net in BANK:
+            if side < 0:
+                name = MIRROR[name]
+            nodes, model, size = devices[name]
+            ends = nodes[:2]
+            if inner_net not in ends:
+                raise ValueError(f"{name} no longer ends on {inner_net}")
+            outer_net = ends[1] if ends[0] == inner_net else ends[0]
+            count = piece_count(size["l"])
+            length = kit.snap(size["l"] / count)
+            heads = []
+            for k in range(count):
+                x = side * (RESISTOR_PITCH / 2 + slot * RESISTOR_PITCH)
+                heads.append((x, kit.high_po(cell, x - size["w"] / 2, body_top - length, size["w"], length,
+                                             implants=False)))
+                polys.append((x, body_top - length - kit.HEAD_LENGTH))
+                slot += 1
+            lowest = min(lowest, body_top - length)
 
-    def join(a, b, end):
-        first, second = heads[a][1][end], heads[b][1][end]
-        rect(cell, "met1", min(first[0], second[0]), first[1], max(first[2], second[2]), first[3])
+            # serpentine, joined at the bottom after even pieces and at the top after odd ones
+            for k in range(count - 1):
+                end = 0 if k % 2 == 0 else 1
+                a, b = heads[k][1][end], heads[k + 1][1][end]
+                rect(cell, "met1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
+            for (x, pair), net in ((heads[0], inner_net), (heads[-1], outer_net)):
+                channel.drop(net, x, pair[1][3])
 
-    def chain(slots, top_net, bottom_net):
-        # starts at the upper head of the outermost piece and snakes inwards
-        x, pair = heads[slots[-1]]
-        top.drop(top_net, x, pair[1][3])
-        end = 1
-        for a, b in zip(slots[::-1], slots[::-1][1:]):
-            end = 1 - end
-            join(a, b, end)
-        x, pair = heads[slots[0]]
-        if end != 1:
-            raise ValueError("a half chain must hold an odd number of pieces")
-        bottom.drop(bottom_net, x, pair[0][1])
+        # dummy as long as its neighbour, upper head strapped down the outside to the lower one
+        x = side * (RESISTOR_PITCH / 2 + slot * RESISTOR_PITCH)
+        low, high = kit.high_po(cell, x - size["w"] / 2, body_top - length, size["w"], length, implants=False)
+        polys.append((x, body_top - length - kit.HEAD_LENGTH))
+        strap = x + side * 0.6
+        straps.append((strap, high[3]))
+        for head in (low, high):
+            a, b = sorted((strap, x))
+            rect(cell, "met1", a - 0.15, head[1], b + 0.15, head[3])
+        channel.drop("vss", x, high[3])
+        edge = abs(x) + 0.6
+    xs = [x for x, y in polys]
+    kit.resistor_implants(cell, (min(xs) - 0.175, min(y for x, y in polys),
+                                 max(xs) + 0.175, body_top + kit.HEAD_LENGTH))
 
-    p_side = side < 0
-    out_nodes = devices["xdegenerate_out"][0]
-    ref_nodes = devices["xdegenerate_ref"][0]
-    out_net = out_nodes[0] if p_side else out_nodes[1]
-    ref_net = ref_nodes[1] if p_side else ref_nodes[0]
-    chain(list(range(half)), ref_net, "mid_ref")
-    chain(list(range(half, 2 * half)), out_net, "mid_out")
+    # substrate tap under the bank, reached by the dummies' straps
+    tap_top = min(y for x, y in polys) - floor_gap
+    box = (-edge - 0.5, tap_top - 0.5, edge + 0.5, tap_top)
+    kit.substrate_tap(cell, box, metal=False)
+    for strap, top in straps:
+        kit.cut_array(cell, "mcon", (strap - 0.15, box[1], strap + 0.15, box[3]), 0.17, 0.19, 0.06)
+        rect(cell, "met1", strap - 0.15, box[1], strap + 0.15, top)
+    return edge + 1.0, box[1]
 
-    # dummy, upper head strapped down the outside to the lower one
-    x, (low, high) = heads[-1]
-    strap = x + side * 0.6
-    rect(cell, "met1", strap - 0.15, low[1], strap + 0.15, high[3])
-    for head in (low, high):
-        a, b = sorted((strap, x))
-        rect(cell, "met1", a - 0.15, head[1], b + 0.15, head[3])
-    bottom.drop("vss", x, low[1])
-    return abs(x) + 1.0
+
+def name_net(cell, channel, net):
+    # a plain label on the net's track, so the extraction keeps its name
+    x = channel.reach[net][0]
+    cell.add(gdstk.Label(net, (x, channel.y[net]), layer=kit.LAYER["met2"][0], texttype=5))
 
 
 # ============================================================================
@@ -379,10 +431,11 @@ def draw(schematic):
         return min(c.y.values())
 
     # ---- tails: sources up to vdd, drains and gates down ----
-    tail = devices["xtail_out_p"][2]
+    tail = devices["xreference"][2]
     tail_top = channel(["vdd"], 0.0)
     tail_y = -1.6 - tail["l"] / 2 - 0.3
-    tail_ab = channel([("tail_out_p", "tail_out_n"), ("tail_ref_n", "tail_ref_p"), "ibias", "vdd"],
+    tail_ab = channel(["tail_out", "tail_ref", "ibias", "vdd", ("src_out_p", "src_out_n"),
+                       ("src_ref_n", "src_ref_p")],
                       tail_y - tail["l"] / 2 - 0.5 - ROW_GAP)
     tails = Row(cell, devices, "pfet", tail_y, False, tail_ab, tail_top, "vdd")
     for k, name in enumerate(TAILS):
@@ -393,52 +446,45 @@ def draw(schematic):
     strip = tap_strip(cell, "pfet", -span, span, tails.extent[1] + 0.7, tails.sources, "vdd")
     rect(cell, "nwell", -span - 0.6, tails.extent[0] - 0.6, span + 0.6, strip[3] + 0.4)
 
-    # ---- input pairs: sources up to the tails, drains and gates down ----
+    # ---- input pairs: sources and well ties up to the tails, drains and gates down ----
     pair = devices["xin_out_p"][2]
-    input_y = lowest(tail_ab) - ROW_GAP - 1.2 - pair["l"] / 2 - 0.3
-    input_bc = channel([("ref_n", "ref_p"), ("out_p", "out_n"), ("sum_n", "sum_p")],
+    input_y = lowest(tail_ab) - ROW_GAP - 1.6 - pair["l"] / 2 - 0.3
+    input_bc = channel([("ref_n", "ref_p"), ("out_p", "out_n"), ("sum_n", "sum_p"), "centre"],
                        input_y - pair["l"] / 2 - 0.3 - ROW_GAP)
     inputs = Row(cell, devices, "pfet", input_y, False, input_bc, tail_ab, "vdd")
     for k, name in enumerate(INPUTS):
         x = (k - (len(INPUTS) - 1) / 2) * INPUT_PITCH
-        inputs.place(name, x, side_of(x), dummy_size=(pair["w"], pair["l"]), tap=own_well)
-        rect(cell, "nwell", x - 0.5, input_y - pair["l"] / 2 - 0.29 - 0.2, x + 0.5, input_y + pair["l"] / 2 + 1.4)
-    span = inputs.right
-    rect(cell, "lvtn", -span, input_y - pair["l"] / 2 - 0.6, span, input_y + pair["l"] / 2 + 0.6)
+        side = side_of(x)
+        inputs.place(name, x, side, dummy_size=(pair["w"], pair["l"]))
+        body = "vdd" if name is None else devices[name][0][3]
+        top = own_well(cell, tail_ab, inputs.last[1], x, pair["w"], side, body)
+        near = x - side * (pair["w"] / 2 + 0.4)
+        far = x + side * (reach(pair["w"]) + 0.5)
+        rect(cell, "nwell", min(near, far), input_y - pair["l"] / 2 - 0.29 - 0.3, max(near, far), top)
 
-    # ---- preamplifier loads: drains and gates up, sources down ----
-    load = devices["xload_p"][2]
-    load_y = lowest(input_bc) - ROW_GAP - load["l"] / 2 - 0.3
-    load_bottom = channel(["vss"], load_y - load["l"] / 2 - 0.3 - 1.4)
-    loads = Row(cell, devices, "nfet", load_y, True, input_bc, load_bottom, "vss")
-    for k, name in enumerate(LOADS):
-        x = (k - (len(LOADS) - 1) / 2) * LOAD_PITCH
-        loads.place(name, x, side_of(x), dummy_size=(load["w"], load["l"]))
-    span = loads.right
-    row_implant(cell, "nfet", -span, span, loads.extent[0] - 0.2, loads.extent[1] + 0.2)
-    tap_strip(cell, "nfet", -span, span, loads.extent[0] - 0.6, loads.sources, "vss")
-
-    # ---- degeneration resistors beside the input rows ----
-    # The bank's upper heads reach the tails' own tracks, so the tail nets
-    # need no riser, and the halves meet through the channel under them.
-    inner = max(tails.right, inputs.right, loads.right) + BANK_MARGIN
-    head_top = lowest(tail_ab) - 1.0
-    bank_floor = head_top - 2 * kit.HEAD_LENGTH - devices["xdegenerate_out"][2]["l"] / PIECES - 1.0
-    bank_bottom = channel(["mid_out", "mid_ref", "vss"], bank_floor)
-    for side in (-1, 1):
-        edge = resistor_half(cell, devices, head_top, inner, side, tail_ab, bank_bottom)
+    # ---- sinks: drains and gates up, sources down ----
+    sink = devices["xsink_p"][2]
+    sink_y = lowest(input_bc) - ROW_GAP - sink["l"] / 2 - 0.3
+    sink_bottom = channel(["vss", ("sink_n", "sink_p")], sink_y - sink["l"] / 2 - 0.3 - 1.4)
+    sinks = Row(cell, devices, "nfet", sink_y, True, input_bc, sink_bottom, "vss")
+    for k, name in enumerate(SINKS):
+        x = (k - (len(SINKS) - 1) / 2) * SINK_PITCH
+        sinks.place(name, x, side_of(x), dummy_size=(sink["w"], sink["l"]))
+    span = sinks.right
+    row_implant(cell, "nfet", -span, span, sinks.extent[0] - 0.2, sinks.extent[1] + 0.2)
+    tap_strip(cell, "nfet", -span, span, sinks.extent[0] - 0.6, sinks.sources, "vss")
 
     # ---- latch: precharge and cross pair above, copies below ----
     cross = devices["xcross_p"][2]
     copy = devices["xcopy_p"][2]
-    latch_top = channel(["vdd"], min(lowest(load_bottom), lowest(bank_bottom)) - 2.0)
+    latch_top = channel(["vdd"], lowest(sink_bottom) - 2.0)
     p_y = lowest(latch_top) - 1.6 - cross["l"] / 2 - 0.3
     # The clock's track is the lowest, so its riser leaves on the axis
     # below every latch track and away from the jumpers.
     latch = channel([("clear", "set"), ("latch_n", "latch_p"), ("sum_n", "sum_p"), "clk"],
                     p_y - cross["l"] / 2 - 0.3 - LATCH_GAP, LATCH_PITCH)
     n_y = lowest(latch) - ROW_GAP - copy["l"] / 2 - 0.3
-    latch_bottom = channel(["vss"], n_y - copy["l"] / 2 - 0.3 - 1.4)
+    latch_bottom = channel(["vss", ("copy_n", "copy_p")], n_y - copy["l"] / 2 - 0.3 - 1.4)
     latch_p = Row(cell, devices, "pfet", p_y, False, latch, latch_top, "vdd")
     latch_n = Row(cell, devices, "nfet", n_y, True, latch, latch_bottom, "vss")
     cross_pads = {}
@@ -489,28 +535,45 @@ def draw(schematic):
     row_implant(cell, "nfet", x0, x1, logic_n.extent[0] - 0.2, logic_n.extent[1] + 0.2)
     tap_strip(cell, "nfet", x0, x1, logic_n.extent[0] - 0.6, logic_n.sources, "vss")
 
+    # ---- resistor bank under the logic ----
+    # The nets of one node stand farthest from the heads, so their risers
+    # and tracks cross no track of a mirror net inside the channel.
+    bank_channel = channel(["vss", "tail_out", "tail_ref", "centre", ("src_out_p", "src_out_n"),
+                            ("src_ref_n", "src_ref_p"), ("copy_n", "copy_p"), ("sink_n", "sink_p"),
+                            ("sum_n", "sum_p")], lowest(logic_bottom) - 2.0)
+    body_top = lowest(bank_channel) - STUB_CLEARANCE - kit.HEAD_LENGTH
+    edge, bank_floor = bank(cell, devices, body_top, bank_channel, 1.0)
+
     # ---- risers and ports ----
     top_edge = max(tail_top.y.values()) + 2.0
-    bottom_edge = lowest(logic_bottom) - 2.0
+    bottom_edge = bank_floor - 2.0
     risers = Risers(cell, channels)
     for left, right in TOP_PAIRS:
         x = risers.route_pair(left, right, top=top_edge)
         for net, at in ((left, -x), (right, x)):
             kit.port(cell, "met3", (at - RISER_WIDTH / 2, top_edge - 1.0, at + RISER_WIDTH / 2,
                                     top_edge + RISER_WIDTH / 2), net)
-    # The supplies rise outside the bank and the clock on the axis, where
-    # each crosses the mirror nets' tracks alike or not at all.
-    near = {"vdd": -(edge + 1.0), "vss": edge + 1.0, "clk": 0.0, "ibias": 0.0}
-    for net in TOP_PORTS:
-        x = risers.route(net, top=top_edge, near=near.get(net))
-        kit.port(cell, "met3", (x - RISER_WIDTH / 2, top_edge - 1.0, x + RISER_WIDTH / 2, top_edge + RISER_WIDTH / 2), net)
-    for net in BOTTOM_PORTS:
-        x = risers.route(net, bottom=bottom_edge, near=near.get(net))
+    # The clock rises on the axis, and every other net of one node either
+    # rises at both mirror places or crosses no mirror net's track, so
+    # each mirror net sees the same crossings as its partner.
+    for net, at, top, bottom in (("vdd", edge + 1.0, top_edge, None), ("vss", edge + 2.0, None, bottom_edge)):
+        for x in (-at, at):
+            x = risers.route(net, top=top, bottom=bottom, near=x)
+        low, high = (top_edge - 1.0, top_edge + RISER_WIDTH / 2) if top else (bottom_edge - RISER_WIDTH / 2, bottom_edge + 1.0)
+        kit.port(cell, "met3", (x - RISER_WIDTH / 2, low, x + RISER_WIDTH / 2, high), net)
+    x = risers.route("ibias", top=top_edge, near=0.0)
+    kit.port(cell, "met3", (x - RISER_WIDTH / 2, top_edge - 1.0, x + RISER_WIDTH / 2, top_edge + RISER_WIDTH / 2), "ibias")
+    for net, at in (("clk", 0.0), ("dout", DOUT_RISER)):
+        x = risers.route(net, bottom=bottom_edge, near=at)
         kit.port(cell, "met3", (x - RISER_WIDTH / 2, bottom_edge - RISER_WIDTH / 2, x + RISER_WIDTH / 2,
                                 bottom_edge + 1.0), net)
-    for left, right in (("sum_n", "sum_p"), ("clear", "set")):
-        risers.route_pair(left, right)
-    ports = [n for pair in TOP_PAIRS for n in pair] + TOP_PORTS + BOTTOM_PORTS + ["sum_n", "sum_p", "clear", "set"]
+    for left, right in MIRROR_NETS:
+        risers.route_pair(left, right, near=PAIR_RISERS.get(right))
+    for net, at in (("tail_out", -OUTER_RISER), ("tail_ref", OUTER_RISER),
+                    ("centre", -OUTER_RISER - 2.0), ("centre", OUTER_RISER + 2.0)):
+        risers.route(net, near=at)
+    ports = [n for pair in TOP_PAIRS + MIRROR_NETS for n in pair] + TOP_PORTS + BOTTOM_PORTS
+    ports += ["tail_out", "tail_ref", "centre"]
     every = []
     for c in channels:
         for net, xs in c.reach.items():
@@ -520,6 +583,12 @@ def draw(schematic):
         risers.route(net)
     for c in channels:
         c.draw()
+
+    # ---- names of the probed nets ----
+    for net in ("sum_p", "sum_n", "centre", "copy_p", "copy_n"):
+        name_net(cell, bank_channel, net)
+    for net in ("latch_p", "latch_n"):
+        name_net(cell, latch, net)
     return library
 
 
