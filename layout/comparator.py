@@ -16,14 +16,14 @@ from kit import rect  # noqa: E402
 # ============================================================================
 # Floor plan
 # ============================================================================
-# Rows from the top: tails, input pairs, preamplifier loads, latch, logic.
-# The degeneration resistors stand in two halves beside the input rows.
-# Every transistor is turned, so its gate runs along x, its drain and
-# source ends face the channels above and below, and its gate contact sits
-# beside it. Everything from the tails to the latch is a mirror image about
-# x = 0, with each signal net on one side and its partner on the other,
-# so mirror nets share one track. Nets that meet in more than one channel
-# cross on met3 risers, mirror nets at mirror places.
+# Rows from the top: tails, input pairs, sinks, latch, logic, and the
+# resistor bank across the bottom. Every transistor is turned, so its gate
+# runs along x, its drain and source ends face the channels above and
+# below, and its gate contact sits beside it. Everything from the input
+# pairs to the latch, and the bank, is a mirror image about x = 0, with
+# each signal net on one side and its partner on the other, so mirror nets
+# share one track. Nets that meet in more than one channel cross on met3
+# risers, mirror nets at mirror places.
 TRACK_PITCH = 0.7
 LATCH_PITCH = 1.4        # wider tracks between the latch rows, for less coupling
 GATE_REACH  = 1.0        # device centre to its gate contact, at least
