@@ -9,7 +9,7 @@ The balun network, the DAC, the detector, the filter and the comparator are draw
 | `dac.py` | folded 256-unit string, tap and row select switches, foot, reservoir, reference side |
 | `detector.py` | signal and replica pairs, PMOS loads, resistor bank, coupling capacitors, tie |
 | `filter.py` | bias row, tail units, input array, second stage and common-mode loop, NMOS row, resistor bank, pole capacitors |
-| `comparator.py` | tails, input pairs, preamplifier loads, degeneration resistors, latch, hold latch, output register |
+| `comparator.py` | tails, input pairs, sinks, latch, hold latch, output register, resistor bank |
 | `render.py` | PNG of each drawn block |
 
 Each block is signed off by its own configuration (`signoff/balun.toml`, `signoff/dac.toml`, `signoff/detector.toml`, `signoff/filter.toml`, `signoff/comparator.toml`), which runs DRC in KLayout and Magic, LVS in Magic and netgen, and simulates the extracted netlist at the three corners.
@@ -40,11 +40,17 @@ The drawn detector's RF nodes carry about 30 fF each to vss, mostly from the cap
 
 ## 4. Comparator
 
-Every transistor is drawn turned, with its gate along x and its gate contact beside it, between a channel of met2 tracks above and one below. From the top, the rows hold the five tail devices with a dummy at each end, the four input devices with a dummy at each end, the two preamplifier loads with dummies, the latch, and the hold latch with the output register. Each input device and each input dummy sits in its own well, tied to its source by a tap beyond the source end.
+Every transistor is drawn turned, with its gate along x and its gate contact beside it, between a channel of met2 tracks above and one below. From the top, the rows hold the eleven tail units with a dummy at each end, the four input devices with a dummy at each end, the two sinks with dummies, the latch, and the hold latch with the output register. The resistor bank lies across the bottom of the block, which is 160 um wide and 185 um tall.
 
-Everything from the tails to the latch is a mirror image about the block's centre line. The filter pair takes the outer places of its row and the threshold pair the inner ones, so the two pairs share a centroid, and each input device drives the sum node of its own half: sum_n and everything that hangs on it lie on the left, sum_p and its partners on the right. The tails follow the same order, with the reference diode in the middle, and the latch puts latch_n on the left and latch_p on the right. Mirror nets therefore share one track, and their risers stand at mirror places. The degeneration resistors are split into ten pieces each and stand in two mirrored halves beside the input rows. Each half holds five pieces of each resistor and a dummy, and the halves meet through a track under them.
+The reference unit stands in the middle of the tail row, and the five units of each tail stand on either side of it in the order O R R O R and O O R O R, where O is tail_out and R is tail_ref. Both sets of places sum to zero, so both tails share the reference's centroid. A mirror image is not possible with five units a tail and the reference on the centre line.
 
-The cross pair's gates face each other and reach the opposite drains by two short jumpers, latch_p's on met2 and latch_n's on met3. That crossing is the only place where the two latch nodes differ. On nodes of about 5 fF of wiring, each 0.025 to 0.03 fF of imbalance moved the extracted trip point by about 1 mV, so latch_p carries a dangling met1 stub of 2.55 um that brings the extracted nodes to within 0.01 fF of each other. Before the stub the extracted trip point lay 6.1 mV from the DAC's threshold at tt. With it, the `decide` bench finds it within 0.7 mV at all three corners. The cross devices are low-threshold PMOS, 1 um long, under one lvtn implant that covers both. The clock's track is the lowest in the latch channel, so its riser leaves on the centre line below every latch track.
+Everything from the input pairs to the latch is a mirror image about the block's centre line. The filter pair takes the outer places of its row and the threshold pair the inner ones, so the two pairs share a centroid, and each input device drives the sum node of its own half, so sum_n and everything that hangs on it lie on the left and sum_p and its partners on the right. Each input device sits in its own well, and a tap beyond its source end reaches its pair's tail by a stub of its own beside the source stub. The dummies' wells sit on vdd. The copies stand in the latch row as before, with their sources on the copy_p and copy_n tracks under it. Mirror nets share one track, and their risers stand at mirror places.
+
+The bank holds 168 pieces and a dummy at each end. Every resistor is cut into the fewest even number of equal pieces of at most 96 um whose length lies on the grid, so both of its ends reach the channel above the bank and nothing connects below it. From the centre line outwards, each half holds its sense resistor (32 pieces of 81.25 um), its two degeneration resistors (two pieces of 50 um each), its sink's source resistor (16 pieces of 62.5 um) and its copy's source resistor (32 pieces of 93.75 um). The sense resistors meet on the centre line at centre. The dummies' straps carry vss down to a substrate tap under the bank.
+
+The nets of one node that cross the block, such as the supplies, the tails and centre, rise either at both mirror places or where they cross no mirror net's track. The supplies rise on both outer edges, centre at 42 um either side, and the clock and dout next to each other on the centre line. The mirror nets that reach the bank rise outside the logic rows, because a sum riser beside the dout riser took 0.6 fF more than its partner.
+
+The cross pair's gates face each other and reach the opposite drains by two short jumpers, latch_p's on met2 and latch_n's on met3, and latch_p carries a dangling met1 stub of 2.55 um that balances the extra capacitance of the met3 jumper. The cross devices are low-threshold PMOS under one lvtn implant that covers both. The clock's track is the lowest in the latch channel, so its riser leaves on the centre line below every latch track. In the extracted comparator latch_p and latch_n carry 5.376 and 5.378 fF, sum_p and sum_n 18.35 and 18.39 fF, and copy_p and copy_n 14.17 fF each. The probed nets sum_p, sum_n, centre, copy_p, copy_n, latch_p and latch_n are labelled on their met2 tracks. On the extracted comparator, `signoff run signoff/comparator.toml` gives `decide` offsets of 0.13, -0.12 and 0.36 mV at tt, slow_cold and fast_hot, with no wrong decision.
 
 Ports are on met3 at the edges: out_p, out_n, ref_n, ref_p, ibias and vdd at the top, and clk, dout and vss at the bottom.
 
