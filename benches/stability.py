@@ -14,13 +14,16 @@ import loopgain
 # Loops
 # ============================================================================
 # Each loop is broken at the gate line that closes it, with the driving
-# diode on one side and the mirrored gates on the other. The filter is drawn,
-# so its gates are found by their nets in the extraction.
+# diode on one side and the mirrored gates on the other. The filter and the
+# comparator are drawn, so their gates are found by their nets in the
+# extraction. The comparator's loop is its preamplifier's common mode, closed
+# at the sinks' gates on the sense resistors' centre.
 LOOPS = {
     "cmfb_stage2": ("filter", "cmfb2", "gates"),
+    "cmfb_comparator": ("comparator", "centre", "gates"),
     "reference":   ("bias", "pgate", [("xmp11", 1), ("xmp12", 1)]),
 }
-PATHS = {"filter": "xdut.xchannel.xflt", "bias": "xdut.xbias"}
+PATHS = {"filter": "xdut.xchannel.xflt", "comparator": "xdut.xdecide.xcmp", "bias": "xdut.xbias"}
 
 FIXTURE = """
 .include {top}
