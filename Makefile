@@ -95,8 +95,19 @@ crossings: layout
 # run's status.
 CARRIER := signoff/carrier/carrier.toml
 
-.PHONY: carrier-trim
+.PHONY: carrier-trim mismatch-cases
 
 carrier-trim: rtl layout
 	signoff run $(CARRIER); status=$$?; \
 	$(PYTHON) doc/carrier_trim.py $(CARRIER) build/signoff/carrier doc/carrier_trim.rst && exit $$status
+
+# ============================================================================
+# Cases over mismatch
+# ============================================================================
+# The supply-step and temperature cases over 8 mismatch samples at tt take
+# about 16 trim samples, so they stay out of CI. The run's report is in
+# build/signoff/mismatch, and its figures are recorded in the design notes.
+MISMATCH := signoff/mismatch/mismatch.toml
+
+mismatch-cases: rtl layout
+	signoff run $(MISMATCH) -j $(JOBS)

@@ -607,3 +607,87 @@ error, but sample 2 took only 3% less, and its threshold at the trimmed code
 moved by 0.094 mV, three steps of the offset search. The marker pulses put
 eleven breakpoints in every clock period, and these set most of the time
 points whatever the maximum step. The step stays at 25 ns.
+
+34. Comparator decision noise
+-----------------------------
+
+The first drawn comparator added about 3.1 mV rms of its own to every
+decision at fast_hot and 85 C, because its strong-inversion pairs (0.69 uS)
+worked into weak-inversion diode loads (4 uS) over a 30 MHz bandwidth. The
+preamplifier was redesigned so that its pairs set the noise, with a gain
+near 4 ahead of the latch and a pole near 1 MHz. The attempts below were
+run on the comparator's schematic with the DAC's schematic and the bias
+block, in scratch decks that are not kept. Their noise is the `.noise` of
+the preamplifier output from 1 kHz to 10 MHz divided by its gain at 1 kHz,
+at 85 C at fast_hot and at each corner's own temperature elsewhere.
+
+* Sinks with their gates on the sense resistors' centre, without source
+  resistors (w=0.42, l=8). 0.51 mV at tt, of which each sink gave 0.30 mV
+  at the input, half of it flicker. The sum nodes sat at 0.75 V, which left
+  the low-threshold pairs 0.11 V of drain-source voltage.
+* Standard-threshold pairs on shared tails with series degeneration, into
+  plain resistor loads to vss. 0.23 to 0.29 mV, but the sum nodes' level is
+  then the PTAT current times a high_po resistor, 0.37 V at slow_cold and
+  0.75 V at fast_hot, too low at slow_cold for the NMOS copies of the latch.
+* Sinks with 1 MOhm source resistors and the sense resistors between the
+  sum nodes. The level holds at 0.79 to 0.95 V and the noise at 0.21 to
+  0.27 mV. With clocked switches at the copies' drains and resistors of
+  their own at their sources, the resistors' capacitance took the latch
+  nodes' charge at each rising edge, and every decision came out 1 for
+  inputs of plus and minus 20 mV.
+* The same copies returned through the sinks' source resistors. The
+  decisions alternated at every edge whatever the input, because the
+  losing side's copy kept its current through the high phase and raised its
+  sink's source, so the next decision went the other way.
+* Copies that conduct at all times on source resistors of their own, three
+  times the sinks', as in the design. Decisions of plus and minus 0.3 mV
+  after two of the other sign come out right at all three corners.
+
+Two more faults were found on the way. A single w=12 tail device mirrored
+the w=4 reference by 2.86 rather than 3, from the kit's narrow-width shift,
+so every tail and the reference are now units of w=2, l=5. With copies of
+0.08 uA the latch nodes fall slowly through the set and clear inverters'
+trip point, whose crowbar current raised the comparator's average from
+0.67 uA static to 0.95 uA. Those inverters at l=0.5 bring it to 0.76 uA at
+tt, from a transient of ten clock periods with plus and minus 0.3 mV at the
+input.
+
+The pole is set by the sense resistors' own capacitance, the pairs' drains
+and the copies' gates, which place it at 0.81, 1.02 and 1.34 MHz at
+slow_cold, tt and fast_hot. A MIM capacitor at the sum nodes would lower
+slow_cold further, and copies of w=0.5, l=2 raised slow_cold only to
+0.86 MHz while fast_hot's noise rose to 0.313 mV, so neither is used. The
+gain is 3.7, 4.1 and 4.5, and at plus and minus 130 mV at slow_cold the
+small-signal gain falls to about a third of its value at balance, where
+both pairs stand at the same point.
+
+The latch's own noise is estimated from its integrating nodes. The copies'
+source resistors (3 MOhm) set their current noise near 4kT/R, and over the
+75 ns that a latch node takes to fall by the cross pair's threshold the two
+copies leave a charge of about 22 aC rms. The input moves that charge by
+about 94 fC a volt (a copy's 0.31 uS through the gain of 4, over the same
+time), so the copies come to about 0.24 mV at the input. The nodes' kT/C
+(about 10 fF) adds about 0.11 mV. Together about 0.26 mV, close to the
+preamplifier's own 0.30 mV and not under a third of it, so this stays open
+in the pending list. Lower copy resistors or larger latch nodes would bring
+it down at the cost of current or of time to decide.
+
+35. Decision two cycles after a code change
+-------------------------------------------
+
+The sequencer changed the code at one rising edge and read the decision of
+the next. With a 1 MHz pole at the comparator's preamplifier a 64 mV jump
+leaves 3 to 5 mV one clock later, so the sequencer now reads the decision
+of the second edge after a change, three cycles a bit. The trim bench's
+searches read their decisions the same way. A trim of two searches then
+ends about 42 us after TEST falls, against 32 us before.
+
+With the search's largest jump, from code 128 to 192 and back, and the
+filter side held midway between them, the preamplifier output at the
+deciding edge, referred to the input by its gain, was 0.117, 0.447 and
+0.058 mV from its settled value at tt, slow_cold and fast_hot (``signoff
+sim signoff/dac.toml dac_settle``, extracted DAC with the comparator's
+schematic), against a quarter step. At slow_cold the pole sits at 0.81 MHz
+and the tail current is at its least, so the jump settles with a time
+constant near 250 ns. The row stays open in the pending list. The filter
+side moved by at most 0.029 mV at those edges.

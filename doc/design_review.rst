@@ -13,7 +13,9 @@ specification, and each finding below was shown with a concrete failing case.
 A second reading of the plan added findings K to M. The first transistor cut
 was then run and read (findings O to Q), and the revised plan was read once
 more by a reviewer with no part in it (findings R to W). The drawn DAC
-added finding X, and the supply-step case over mismatch finding Y. The table gives the fix now
+added finding X, and the supply-step case over mismatch finding Y. A
+reading of the drawn core by a reviewer with no part in it added findings Z
+to AB. The table gives the fix now
 in the design, the run that covers each finding, and its status at the last
 sign-off run named in the README.
 
@@ -230,4 +232,38 @@ The findings and their status are listed in the table below.
        supply.
      - supply-step case over four samples at tt, by hand
      - open, see the pending list
-
+   * - Z
+     - The comparator's own decision noise is 3.1 mV rms at fast_hot and
+       85 C, from strong-inversion pairs into weak-inversion diode loads over
+       a 30 MHz bandwidth, so about one decision in ten reads a one in
+       silence. No transient shows it.
+     - fatal
+     - Pairs into degenerated sinks held by a common-mode loop, with the
+       gain of about 4 set by sense resistors and a pole near 1 MHz. The
+       sequencer decides two cycles after a code change.
+     - comparator_noise row in the receiver's configuration, every corner
+       at 85 C; the latch's own noise estimated in the design notes
+     - preamplifier met, see the README; the latch's estimate is open, see
+       the pending list
+   * - AA
+     - The comparator's offset (22 mV sigma) moves about 5% with
+       temperature, so tt samples 1 to 3 trimmed at 27 C move by 2.2 to
+       3.9 mV at -40 C, which the temperature case on the nominal sample
+       cannot show.
+     - serious
+     - The offset now comes from the pairs and the degenerated sinks, at
+       most 5 mV sigma. The retrim covers what remains.
+     - comparator_offset row over 20 samples at tt; temperature and supply
+       cases over 8 samples at tt, make mismatch-cases
+     - offset met, see the README; the cases' samples are in the design
+       notes and the pending list
+   * - AB
+     - The filter is two transconductor stages into high_po loads with RC
+       poles, the first without a common-mode loop, though the plan and
+       README called it gm-C.
+     - minor
+     - Kept for its reason (a resistor makes about a ninth of a
+       weak-inversion load's current noise at the same drop) and described
+       as built.
+     - netlist reading; filter_sweep rows
+     - closed

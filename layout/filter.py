@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# filter.py     Draws the two-stage gm-C low-pass filter
+# filter.py     Draws the two-stage resistor-loaded low-pass filter
 # ============================================================================
 
 import sys

@@ -98,7 +98,9 @@ Two commands do all set-up on a fresh machine of this project's kind.
 runs the whole sign-off of the receiver, and `make crossings` runs the short
 benches at the crossings of the specification's ranges, outside CI. `make
 carrier-trim` runs a TEST trim under a continuous -32 dBm carrier at tt,
-also outside CI, and writes its result to `doc/carrier_trim.rst`.
+also outside CI, and writes its result to `doc/carrier_trim.rst`. `make
+mismatch-cases` runs the supply-step and temperature cases over 8 mismatch
+samples at tt, outside CI, and its figures are recorded in the design notes.
 
 The project needs these tools, which the machine provides.
 
@@ -162,7 +164,7 @@ current from a transient.
 | balun | `cells/balun.spice` | MIM capacitors, loss-compensating shunts, 250 ohm terminations, ret bypass | 0 |
 | detector | `cells/detector.spice` | Cross-coupled pair at 0.6 uA a device, replica pair, strong-inversion loads, gate bias, RF-shunt tie | 3.3 uA |
 | filter | `cells/filter.spice` | Two resistor-loaded stages, the second with common-mode feedback, 26 dB, 145 kHz | 4.7 uA |
-| comparator | `cells/comparator.spice` | Two degenerated pairs, precharged latch, output register | 1.0 uA |
+| comparator | `cells/comparator.spice` | Two degenerated pairs into resistor-set loads (gain about 4, pole near 1 MHz), precharged latch, output register | 0.76 uA |
 | dac | `cells/dac.spice` | Folded 256-unit high_po string, 272 switches, half step | 0.5 uA |
 | bias | `cells/bias.spice` | Beta multiplier, start-up, PTAT and compensated currents | 0.9 uA |
 | testmux | `cells/testmux.spice` | Transmission gates to the test pins | 0 |
