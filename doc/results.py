@@ -80,7 +80,7 @@ def section():
              "with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test "
              "multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' "
              "for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. "
-             "The noise figure is a `.noise` estimate.", "",
+             "The noise figures are `.noise` estimates, and the comparator's offset comes from operating points.", "",
              table, ""]
 
     verdict, when, table = run("cases")
@@ -92,7 +92,7 @@ def section():
     for cell in DRAWN:
         verdict, when, _ = run(cell)
         rows.append(f"| {cell} | `signoff/{cell}.toml` | {verdict} |")
-    lines += ["Each drawn block has a sign-off of its own, with DRC, LVS, extraction and one row on the block alone. "
+    lines += ["Each drawn block has a sign-off of its own, with DRC, LVS, extraction and rows on the block alone. "
               "The verdicts of the same run are listed below.", "",
               "| Block | Configuration | Verdict |", "|---|---|---|", *rows, "", END]
     return "\n".join(lines)

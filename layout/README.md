@@ -44,7 +44,7 @@ Every transistor is drawn turned, with its gate along x and its gate contact bes
 
 The reference unit stands in the middle of the tail row, and the five units of each tail stand on either side of it in the order O R R O R and O O R O R, where O is tail_out and R is tail_ref. Both sets of places sum to zero, so both tails share the reference's centroid. A mirror image is not possible with five units a tail and the reference on the centre line.
 
-Everything from the input pairs to the latch is a mirror image about the block's centre line. The filter pair takes the outer places of its row and the threshold pair the inner ones, so the two pairs share a centroid. Each input device drives the sum node of its own half, which puts sum_n and everything that hangs on it lie on the left and sum_p and its partners on the right. Each input device sits in its own well, and a tap beyond its source end reaches its pair's tail by a stub of its own beside the source stub. The dummies' wells sit on vdd. The copies stand in the latch row as before, with their sources on the copy_p and copy_n tracks under it. Mirror nets share one track, and their risers stand at mirror places.
+Everything from the input pairs to the latch is a mirror image about the block's centre line. The filter pair takes the outer places of its row and the threshold pair the inner ones, so the two pairs share a centroid. Each input device drives the sum node of its own half, which puts sum_n and everything that hangs on it on the left and sum_p and its partners on the right. Each input device sits in its own well, and a tap beyond its source end reaches its pair's tail by a stub of its own beside the source stub. The dummies' wells sit on vdd. The copies stand in the latch row as before, with their sources on the copy_p and copy_n tracks under it. Mirror nets share one track, and their risers stand at mirror places.
 
 The bank holds 168 pieces and a dummy at each end. Every resistor is cut into the fewest even number of equal pieces of at most 96 um whose length lies on the grid, so both of its ends reach the channel above the bank and nothing connects below it. From the centre line outwards, each half holds its sense resistor (32 pieces of 81.25 um), its two degeneration resistors (two pieces of 50 um each), its sink's source resistor (16 pieces of 62.5 um) and its copy's source resistor (32 pieces of 93.75 um). The sense resistors meet on the centre line at centre. The dummies' straps carry vss down to a substrate tap under the bank.
 
