@@ -691,3 +691,32 @@ schematic), against a quarter step. At slow_cold the pole sits at 0.81 MHz
 and the tail current is at its least, so the jump settles with a time
 constant near 250 ns. The row stays open in the pending list. The filter
 side moved by at most 0.029 mV at those edges.
+
+36. Supply and temperature cases over mismatch
+----------------------------------------------
+
+``make mismatch-cases`` ran the supply-step and temperature cases over 8
+mismatch samples at tt, on commit e762f5d with the drawn blocks extracted
+(``signoff run signoff/mismatch/mismatch.toml -j 3``, beside the CI run of
+the same design). Each sample trims at 1.8 V and 27 C and then searches the
+threshold of its trimmed code at the new supply or temperature.
+
+The threshold errors at 1.62 and 1.98 V were at most 1.55 and 1.52 mV, both
+in sample 2, and at most 1.02 and 1.45 mV in the other seven. Sample 2 has
+the largest idle level of the eight (-32.9 mV at the filter output), and
+note 32 found its idle level moving by about 1.4 mV either way with the
+supply. With the first comparator the same sample left 1.20 and 3.80 mV, so
+the comparator's share of the move at 1.98 V is gone.
+
+The temperature case moved further. At -40 C and 85 C the errors were
+2.58 and 1.11 mV in sample 1, 5.77 and 3.80 mV in sample 2, 1.39 and
+0.64 mV in sample 3, and 2.02 and 2.48 mV in sample 4. Samples 5 to 8 stayed
+within 1.36 mV at both ends. The move grows with the idle level (sample 2 at -32.9 mV, sample 4
+at -10.9 mV), so it follows the filter's offset, whose gain and load
+resistors move with temperature, and not the comparator, whose offset sigma
+is now 3.8 mV. A part trimmed once at 27 C therefore keeps up to about a
+fifth of its idle offset as threshold error at the ends of the range. The
+retrim every 2^20 cycles, which the sequencer does not have yet, trims again
+at the new temperature. The samples that miss stay in the pending list with
+their figures. That run ended SIGNOFF FAIL on these four rows, because
+they were not yet in the pending list.
