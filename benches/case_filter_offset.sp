@@ -15,6 +15,7 @@ Lufbal filter offset case testbench
 .param source_emf  = {2*sqrt(2*50*1m*pwr(10, power_dbm/10))}
 .csparam burst_start = {burst_start}
 .csparam burst_len   = {burst_len}
+.csparam target      = {0.09*side}
 
 * ============================================================================
 * Supply and static controls
@@ -64,12 +65,19 @@ let stop      = burst_start + burst_len
 let idle_from = burst_start - 2u
 let end_from  = stop - 80n
 let end_to    = stop - 10n
+set target = $&target
+if $target > 0
+  set side = plus
+else
+  set side = minus
+end
 
 * ----------------------------------------------------------------------------
 * Offset search
 * ----------------------------------------------------------------------------
-* The p source alone is swept first, which moves the input common mode by
-* half its value. Each result is then split over both sources and corrected
+* The run holds one side of the offset, from the side parameter that each
+* row sets, so the two bursts run side by side. The p source alone is swept
+* first, which moves the input common mode by half its value. Each result is then split over both sources and corrected
 * from operating points at the swept slope. A crossing not found leaves 1 V,
 * and the case then prints no figure.
 dc vshift_p -20m 20m 0.5m
@@ -87,41 +95,34 @@ set slope = "($shift_plus - $shift_minus) / 0.18"
 if $found = 0
   echo "case_filter_offset: error, no offset gives plus and minus 90 mV at the filter output"
 else
-  foreach target 0.09 -0.09
-    if $target > 0
-      set side = plus
-    else
-      set side = minus
-    end
-    let shift = $shift_minus + ($target + 0.09) * $slope
-    set shift = $&shift
-    repeat 3
-      let half = $shift / 2
-      let other = -half
-      alter vshift_p dc = $&half
-      alter vshift_n dc = $&other
-      op
-      let shift = $shift + ($target - (v(out_p) - v(out_n))) * $slope
-      set shift = $&shift
-    end
+  let shift = $shift_minus + ($target + 0.09) * $slope
+  set shift = $&shift
+  repeat 3
     let half = $shift / 2
     let other = -half
     alter vshift_p dc = $&half
     alter vshift_n dc = $&other
-
-*   Burst, and rise over the idle mean
-*   Only the burst runs at carrier resolution, so the maximum step is set.
-    tran 5n $&stop 0 25n
-    let output = v(out_p) - v(out_n)
-    meas tran idle avg output from=$&idle_from to=$&burst_start
-    meas tran peak avg output from=$&end_from  to=$&end_to
-    let offset_mv = -$shift * 1e3
-    let idle_mv   = idle * 1e3
-    let rise_mv   = (peak - idle) * 1e3
-    echo "offset_{$side}_mv = $&offset_mv"
-    echo "idle_{$side}_mv = $&idle_mv"
-    echo "rise_{$side}_mv = $&rise_mv"
+    op
+    let shift = $shift + ($target - (v(out_p) - v(out_n))) * $slope
+    set shift = $&shift
   end
+  let half = $shift / 2
+  let other = -half
+  alter vshift_p dc = $&half
+  alter vshift_n dc = $&other
+
+* Burst, and rise over the idle mean
+* Only the burst runs at carrier resolution, so the maximum step is set.
+  tran 5n $&stop 0 25n
+  let output = v(out_p) - v(out_n)
+  meas tran idle avg output from=$&idle_from to=$&burst_start
+  meas tran peak avg output from=$&end_from  to=$&end_to
+  let offset_mv = -$shift * 1e3
+  let idle_mv   = idle * 1e3
+  let rise_mv   = (peak - idle) * 1e3
+  echo "offset_{$side}_mv = $&offset_mv"
+  echo "idle_{$side}_mv = $&idle_mv"
+  echo "rise_{$side}_mv = $&rise_mv"
 end
 .endc
 .end
