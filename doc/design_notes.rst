@@ -720,3 +720,22 @@ retrim every 2^20 cycles, which the sequencer does not have yet, trims again
 at the new temperature. The samples that miss stay in the pending list with
 their figures. That run ended SIGNOFF FAIL on these four rows, because
 they were not yet in the pending list.
+
+37. Trim at slow_cold with the redesigned comparator
+----------------------------------------------------
+
+In the CI run of e08664c the trim rows failed at slow_cold on 7 of 20
+samples, while all 20 samples at tt and at fast_hot met them. Sample 3 gave
+no figure, because two threshold searches a code apart found the same
+threshold. Samples 5, 6 and 8 reported swept best codes 33 to 105 steps from
+the trimmed code, with local steps down to 0.04 mV, and samples 10, 13 and
+16 left 2.0 to 12.0 mV. The sequencer's own codes lay near their idle levels
+plus 4 mV, so the fault is in decisions that do not follow small changes of
+the input. The likely cause, not yet shown, is the latch's kick on the
+high-impedance sum nodes. In a scratch transient at slow_cold the sum
+nodes' difference swung by about 20 mV within each clock period (about
+5 mV at the input) and recovered with the pole's 200 ns time constant, so
+each decision is left a memory of the last one. The two samples at
+slow_cold that were run before CI met both rows. Neutralising the copies'
+drain coupling or shielding the sum nodes is the next step, and these rows
+fail CI until then.

@@ -174,27 +174,31 @@ taken from the transistors alone.
 
 ## 5. Bench times
 
-The times below are wall times from the CI run of commit b34d3b8, on this
-project's 8-core machine while the other configurations ran beside it, so
-they are longer than each run's CPU time. The last two rows come from the
-DAC's and the comparator's own configurations.
+The times below are wall times from the CI run of commit e08664c on this
+project's 8-core machine, with the receiver's configuration on five cores
+and the project cases and drawn blocks on three, and with the mismatch cases
+on three more for its first 35 minutes. They are longer than each run's CPU
+time. The decision and settling rows come from the comparator's and the
+DAC's own configurations.
 
 | Bench | Form | Time |
 |---|---|---|
-| `receive` | deck with the co-simulated sequencer | about 27 min a corner |
-| `trim` | command, one sample | 3.4 min median, 6.9 min at most |
-| `current` | deck with the co-simulated sequencer | 6.4 min |
-| `startup` | deck | up to 2.3 min |
-| `filter_sweep` | deck, DC and AC | about 1 min at slow_cold |
-| `stability` | command, two loops | up to 30 s |
-| `noise` | deck, `.noise` | about 5 s |
+| `receive` | deck with the co-simulated sequencer, KLU | 36 to 38 min a corner |
+| `trim` | command, one sample, KLU | 5.9 min median, 9.0 min at most |
+| `current` | deck with the co-simulated sequencer, KLU | 5.3 min |
+| `case_filter_offset` | deck, one burst a run, KLU | about 78 min for the one run that held both bursts |
+| `case_tie` | deck, KLU | 25 min |
+| trim cases | command, one run | 8 to 12 min |
+| `offset` | deck, operating points | about 10 s a sample |
+| `noise` | deck, `.noise`, two runs | about 20 s |
 | `balun`, `match` | deck, AC | about 1 s a run |
-| `dac_settle` | deck, drawn DAC | 7.5 min a corner |
-| `decide` | deck, drawn comparator | 5 to 6.5 min a corner |
 
-That run of `signoff run signoff/lufbal.toml` took about 41 minutes. CI runs
-the seven configurations side by side, and the whole `.ci/run` took 46
-minutes on a clean clone with an empty HOME, against the 30 minutes that CI
-aims at. The trim's 60 samples and the three receive runs take most of it.
-`make carrier-trim` took 2.0 hours beside other simulations, and `make
-crossings` 55 minutes.
+That CI run did not pass. Signoff took the temperature case's 0.047 mV at
+85 C for a figure without its unit prefix, and the trim benches now declare
+their threshold errors as printed. Its one filter-offset run held both
+bursts for about 78 minutes against a 90-minute time-out, so the two bursts
+now run as separate runs. No whole `.ci/run` has been run since those two
+changes. CI aims at 30 minutes and at most 40 on 8 cores, and it takes far
+longer. The trim's 60 samples, now three cycles a bit, and the three
+receive runs take most of it. `make carrier-trim` took 2.0 hours beside other simulations,
+and `make crossings` 55 minutes, on earlier designs.
