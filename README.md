@@ -193,8 +193,10 @@ DAC's own configurations.
 | `noise` | deck, `.noise`, two runs | about 20 s |
 | `balun`, `match` | deck, AC | about 1 s a run |
 
-That CI run did not pass. Signoff took the temperature case's 0.047 mV at
-85 C for a figure without its unit prefix, and the trim benches now declare
+That CI run did not pass. The trim rows failed at slow_cold on 7 of 20
+samples with the redesigned comparator (design note 37). Signoff also took
+the temperature case's 0.047 mV at 85 C for a figure without its unit
+prefix, and the trim benches now declare
 their threshold errors as printed. Its one filter-offset run held both
 bursts for about 78 minutes against a 90-minute time-out, so the two bursts
 now run as separate runs. No whole `.ci/run` has been run since those two
