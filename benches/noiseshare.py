@@ -88,7 +88,8 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     text = (folder / "shares.txt").read_text(errors="replace")
     shares = contributions(text)
-    check(shares, total(text))
+    filtered = total(text)
+    check(shares, filtered)
     for path, value in largest(shares):
         print(f"{figure_name(path)} = {value * 1e3:.4f}")
 
@@ -97,7 +98,6 @@ def main():
     preamp_shares = contributions(preamp)
     check(preamp_shares, total(preamp))
     comparator = comparator_noise(preamp_shares, gain((folder / "gain.txt").read_text(errors="replace")))
-    filtered = total(text)
     print(f"comparator_mv = {comparator * 1e3:.5f}")
     print(f"decision_mv = {math.hypot(filtered, comparator) * 1e3:.5f}")
 
