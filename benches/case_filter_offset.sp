@@ -112,8 +112,9 @@ else
   alter vshift_n dc = $&other
 
 * Burst, and rise over the idle mean
-* Only the burst runs at carrier resolution, so the maximum step is set.
-  tran 5n $&stop 0 25n
+* Only the burst runs at carrier resolution, so the maximum step is set, to
+* 10 ns, at which the latch's decisions hold (design note 38).
+  tran 5n $&stop 0 10n
   let output = v(out_p) - v(out_n)
   meas tran idle avg output from=$&idle_from to=$&burst_start
   meas tran peak avg output from=$&end_from  to=$&end_to

@@ -55,9 +55,10 @@ cdout    dout   0      5f
 set noaskquit
 save xdut.out_p xdut.out_n
 
-* Only the burst runs at carrier resolution, so the maximum step is set.
+* Only the burst runs at carrier resolution, so the maximum step is set, to
+* 10 ns, at which the latch's decisions hold (design note 38).
 let stop = burst_start + burst_len + 1u
-tran 5n $&stop 0 25n
+tran 5n $&stop 0 10n
 
 * ----------------------------------------------------------------------------
 * Largest move against the idle mean

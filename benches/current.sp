@@ -19,12 +19,6 @@ Lufbal supply current testbench
 * ============================================================================
 vsupply  vdd    0      {vdd}
 vclock   clk    0      pulse(0 {vdd} 0 1n 1n {period/2 - 1n} {period})
-* Breakpoints through the comparator's integration after every rising clock
-* edge, because its latch decides wrongly when that is taken in 25 ns steps.
-vmarkfine markfine 0   pulse(0 1 0 5n 5n 5n {period})
-rmarkfine markfine 0   1meg
-vmarkwide markwide 0   pulse(0 1 20n 10n 10n 10n {period})
-rmarkwide markwide 0   1meg
 vreset   rst_n  0      pwl(0 0 1u 0 1.002u {vdd})
 vtest    test   0      pwl(0 {vdd} {test_fall} {vdd} {test_fall + 2n} 0)
 rsource  rf_in  0      50
@@ -43,7 +37,7 @@ xsequencer clk rst_n test dout tie trim done code7 code6 code5 code4 code3 code2
 catest_p atest_p 0     5p
 catest_n atest_n 0     5p
 
-.tran 5n {window + 8*period} 0 25n
+.tran 5n {window + 8*period} 0 10n
 
 * ============================================================================
 * Measures

@@ -88,7 +88,7 @@ let reading = v(xdecide.ref_p) - v(xdecide.ref_n)
 set lower = $&reading
 alter vcol0 dc = 0
 alter vcol1 dc = $level
-save dout
+save dout xdecide.xcmp.set xdecide.xcmp.clear
 
 * Trip point at code 129, from the decision at edge 2 of a run at a steady
 * input. Nine halvings of plus and minus 64 mV leave 0.25 mV.
@@ -145,6 +145,22 @@ foreach edge 2 3 5 6 8 9
   let scored = scored + 1
 end
 
+* Time to decide: from each scored rising edge to the rise of the first of
+* set and clear through half the supply, the latest over the scored edges.
+* A decision that reaches neither within the high phase counts as the whole
+* phase, 312.5 ns, because the hold latch then keeps the last decision.
+let either = v(xdecide.xcmp.set)*(v(xdecide.xcmp.set) ge v(xdecide.xcmp.clear)) + v(xdecide.xcmp.clear)*(v(xdecide.xcmp.set) lt v(xdecide.xcmp.clear))
+let decide_ns = 0
+foreach edge 2 3 5 6 8 9
+  let start = 0.2u + $edge*625n
+  let finish = start + 312.5n
+  let t_either = finish
+  meas tran t_either when either=$half rise=1 from=$&start to=$&finish
+  let taken = 1e9*(t_either - start)
+  let decide_ns = decide_ns*(decide_ns ge taken) + taken*(decide_ns lt taken)
+end
+* End of the time to decide
+
 let offset_mv = 1000*($trip - $upper)
 let step_mv = 1000*($upper - $lower)
 echo "offset_mv = $&offset_mv"
@@ -154,6 +170,7 @@ echo "unread = $unread"
 * a decision that was not read counts as wrong
 let wrong = wrong + $unread
 echo "wrong_decisions = $&wrong"
+echo "decide_ns = $&decide_ns"
 .endc
 
 .end

@@ -25,12 +25,6 @@ Lufbal receive testbench
 * ============================================================================
 vsupply  vdd    0      {vdd}
 vclock   clk    0      pulse(0 {vdd} 0 1n 1n {period/2 - 1n} {period})
-* Breakpoints through the comparator's integration after every rising clock
-* edge, because its latch decides wrongly when that is taken in 25 ns steps.
-vmarkfine markfine 0   pulse(0 1 0 5n 5n 5n {period})
-rmarkfine markfine 0   1meg
-vmarkwide markwide 0   pulse(0 1 20n 10n 10n 10n {period})
-rmarkwide markwide 0   1meg
 vreset   rst_n  0      pwl(0 0 1u 0 1.002u {vdd})
 vtest    test   0      pwl(0 {vdd} {test_fall} {vdd} {test_fall + 2n} 0)
 
@@ -57,9 +51,11 @@ catest_p atest_p 0     5p
 catest_n atest_n 0     5p
 
 * The carrier reaches the detector through the balun's coils and capacitors,
-* whose truncation error sets about eight steps a carrier cycle, so the long
-* maximum step holds outside the burst.
-.tran 5n {burst_start + burst_len + 0.5u} 0 25n
+* whose truncation error sets about eight steps a carrier cycle inside the
+* burst. Outside it the maximum step is 10 ns, because the latch integrates
+* and regenerates 100 to 200 ns after each rising edge, and with 25 ns steps
+* its decisions near the threshold came out wrong (design note 38).
+.tran 5n {burst_start + burst_len + 0.5u} 0 10n
 
 * ============================================================================
 * Measures

@@ -22,18 +22,12 @@ PERIOD = 625e-9
 # The top level's bias block and three parts, with series sources at the
 # comparator inputs that inject an offset for the threshold search. They sit
 # at 0 V during the trim itself. The sources at the filter input hold a
-# detector offset for the project cases, and sit at 0 V otherwise. The marker
-# pulses put breakpoints through the comparator's integration after every
-# rising clock edge.
+# detector offset for the project cases, and sit at 0 V otherwise.
 BLOCKS = """
 .include {top}
 .param period = {period}
 vsupply  vdd      0        {supply}
 vclock   clk      0        pulse(0 {{vdd}} {clock_start} 1n 1n {{period/2 - 1n}} {{period}})
-vmarkfine markfine 0       pulse(0 1 {marks_from:g} 5n 5n 5n {{period}})
-rmarkfine markfine 0       1meg
-vmarkwide markwide 0       pulse(0 1 {marks_wide:g} 10n 10n 10n {{period}})
-rmarkwide markwide 0       1meg
 {source}
 
 xbias    ibias_det ibias_flt ibias_cmp istring vdd 0 bias
@@ -53,8 +47,7 @@ catest_n atest_n 0 5p
 # reset at 1 us and TEST at 2 us. A power-up trim ramps the supply with reset
 # tied to it and TEST low, so the sequencer's own power-up wait runs. Its
 # clock starts once the ramp is over, as from a clock source on the same
-# supply. Its markers start 30 us before the wait ends, because no decision
-# is read during the wait and the markers set most of its time points.
+# supply.
 TEST_TRIM = """
 vreset   rst_n    0        pwl(0 0 1u 0 1.002u {vdd})
 vtest    test     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
@@ -66,7 +59,6 @@ vtest    test     0        0
 """
 RAMP = "pwl(0 0 10u {vdd})"
 RAMP_TIME = 10e-6
-MARKS_FROM = 480 * PERIOD
 
 SEQUENCED = """
 {controls}
@@ -76,7 +68,7 @@ xsequencer clk rst_n test dout tie trim done code7 code6 code5 code4 code3 code2
 + vdd 0 sequencer
 .control
 stop when v(done) > {done_level}
-tran 5n {stop} 0 25n
+tran 5n {stop} 0 10n
 let difference = v(out_p) - v(out_n)
 meas tran idle_tied avg difference from={idle_from} to={idle_to}
 let last = length(time) - 1
@@ -100,9 +92,11 @@ vtrim    trim     0        0
 # The source is the receive bench's, 50 ohm at rf_in, idle or with a
 # continuous carrier from the fall of TEST until TRIM_DONE stops the run. The
 # idle level is read before the carrier starts, so it still shows the
-# mismatch sample. The maximum step stays at 25 ns, because the truncation
-# error of the balun's coils and capacitors sets about eight steps a carrier
-# cycle while the carrier runs (2 us pilot at tt) and none before it.
+# mismatch sample. The truncation error of the balun's coils and capacitors
+# sets about eight steps a carrier cycle while the carrier runs (2 us pilot
+# at tt). The maximum step is 10 ns, because the latch integrates and
+# regenerates 100 to 200 ns after each rising edge, and with 25 ns steps its
+# decisions near the threshold came out wrong (design note 38).
 IDLE_SOURCE = "rsource  rf_in    0        50"
 CARRIER_SOURCE = """
 vcarrier  carrier  0       sin(0 1 {frequency:g})
@@ -132,11 +126,10 @@ def deck(header, netlist, fixture):
     return "\n".join(["* trim search", header, ".option klu", netlist, fixture, ".end"])
 
 
-def blocks(filter_offset_mv=0.0, supply="{vdd}", clock_start=0, source=IDLE_SOURCE, marks_from=0.0):
+def blocks(filter_offset_mv=0.0, supply="{vdd}", clock_start=0, source=IDLE_SOURCE):
     return BLOCKS.format(top=ROOT / "cells/lufbal.spice", period=PERIOD, rows=" ".join(ROWS), columns=" ".join(COLUMNS),
                          supply=supply, clock_start=clock_start, filter_offset_half=filter_offset_mv * 0.5e-3,
-                         filter_offset_low=-filter_offset_mv * 0.5e-3, source=source.strip(),
-                         marks_from=marks_from, marks_wide=marks_from + 20e-9)
+                         filter_offset_low=-filter_offset_mv * 0.5e-3, source=source.strip())
 
 
 def sequenced(folder, vdd, filter_offset_mv=0.0, power_up=False, carrier=False):
@@ -151,12 +144,10 @@ def sequenced(folder, vdd, filter_offset_mv=0.0, power_up=False, carrier=False):
     if power_up:
         # The idle level is read over the wait, after the 10 us ramp.
         controls, supply, start, stop, idle = POWER_UP_TRIM, RAMP.format(vdd=vdd), RAMP_TIME, 704 * PERIOD, ("250u", "300u")
-        marks_from = MARKS_FROM
     else:
         controls, supply, start, stop, idle = TEST_TRIM.format(vdd="{vdd}"), "{vdd}", 0, 128 * PERIOD, ("1.2u", "1.9u")
-        marks_from = 0.0
     source = carrier_source() if carrier else IDLE_SOURCE
-    return sequencer + blocks(filter_offset_mv, supply, start, source, marks_from) + SEQUENCED.format(
+    return sequencer + blocks(filter_offset_mv, supply, start, source) + SEQUENCED.format(
         controls=controls, columns_down=" ".join(reversed(COLUMNS)), rows_down=" ".join(reversed(ROWS)),
         stop=stop, done_level=0.95 * vdd, bits=bits, idle_from=idle[0], idle_to=idle[1])
 
@@ -229,7 +220,7 @@ class Searches:
     def advance(self, until):
         self.session.command("delete all")
         self.session.command(f"stop when time > {until}")
-        self.session.command(f"tran 5n {1e-3} 0 25n" if self.time is None else "resume")
+        self.session.command(f"tran 5n {1e-3} 0 10n" if self.time is None else "resume")
         self.time = until
 
     def decide(self, code, offset_mv=0.0):

@@ -58,16 +58,26 @@ xsense_n      sum_n      centre     vss sky130_fd_pr__res_high_po w=0.35 l=2600 
 * ============================================================================
 * Both nodes are precharged to vdd while clk is low. When clk rises the
 * copies discharge them together, the difference integrates, and the PMOS
-* pair regenerates once the nodes fall by its threshold. Each copy is a
-* third of its sink on a resistor with the same drop, so its current
-* follows the sink's over corners. The pair has a low threshold,
+* pair regenerates once the nodes fall by its threshold. Each copy has two
+* thirds of its sink's W/L on a resistor with the same drop, so its current
+* follows the sink's over corners. That current, 0.17 uA at tt, lets the
+* winning node of the drawn latch reach its inverter's trip point within
+* about 190 ns at slow_cold, well inside the 312 ns high phase; copies of a
+* third let it take 300 ns. The pair has a low threshold,
 * because at slow_cold a standard PMOS began to regenerate only when the
 * nodes reached the inverters' trip point, and decisions near the threshold
 * then alternated.
-xcopy_p       latch_p    sum_p      copy_p     vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of xsink_p
-xcopy_n       latch_n    sum_n      copy_n     vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xcopy_p
-xcopy_source_p copy_p    vss        vss sky130_fd_pr__res_high_po w=0.35 l=3000                                        $ three times xsource_p, same drop
-xcopy_source_n copy_n    vss        vss sky130_fd_pr__res_high_po w=0.35 l=3000                                        $ matches xcopy_source_p
+xcopy_p       latch_p    sum_p      copy_p     vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two thirds of xsink_p's W/L; short, so its gate adds little to the pole
+xcopy_n       latch_n    sum_n      copy_n     vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xcopy_p
+xcopy_source_p copy_p    vss        vss sky130_fd_pr__res_high_po w=0.35 l=1500                                        $ one and a half times xsource_p, same drop
+xcopy_source_n copy_n    vss        vss sky130_fd_pr__res_high_po w=0.35 l=1500                                        $ matches xcopy_source_p
+* Each neutralising device is a copy's gate area on the other half's latch
+* node, as a MOS capacitor. When the winning node falls, its copy leaves
+* saturation and takes charge from its sum node; the device on that node
+* takes the same from the other sum node, so the kick is common to both
+* and leaves no memory of the decision at the next edge.
+xneutral_p    latch_n    sum_p      latch_n    vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized by the memory bench, near zero at all corners
+xneutral_n    latch_p    sum_n      latch_p    vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xneutral_p
 xcross_p      latch_p    latch_n    vdd        vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, regenerates before the inverters trip at slow_cold
 xcross_n      latch_n    latch_p    vdd        vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xcross_p
 xprecharge_p  latch_p    clk        vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while clk is low

@@ -728,14 +728,83 @@ In the CI run of e08664c the trim rows failed at slow_cold on 7 of 20
 samples, while all 20 samples at tt and at fast_hot met them. Sample 3 gave
 no figure, because two threshold searches a code apart found the same
 threshold. Samples 5, 6 and 8 reported swept best codes 33 to 105 steps from
-the trimmed code, with local steps down to 0.04 mV, and samples 10, 13 and
-16 left 2.0 to 12.0 mV. The sequencer's own codes lay near their idle levels
-plus 4 mV, so the fault is in decisions that do not follow small changes of
-the input. The likely cause, not yet shown, is the latch's kick on the
-high-impedance sum nodes. In a scratch transient at slow_cold the sum
-nodes' difference swung by about 20 mV within each clock period (about
-5 mV at the input) and recovered with the pole's 200 ns time constant, so
-each decision is left a memory of the last one. The two samples at
-slow_cold that were run before CI met both rows. Neutralising the copies'
-drain coupling or shielding the sum nodes is the next step, and these rows
-fail CI until then.
+the trimmed code, and samples 10, 13 and 16 left 2.0 to 12.0 mV.
+
+Cause. Sample 10's searches were run again from that CI run's own deck,
+four decisions at code 131, with the comparator's nodes written out. At
++16 mV the comparator's input stood 5 mV over its threshold, the latch took
+latch_p down as it should, but set reached only 0.57 V 300 ns after the
+rising edge, and the clock fell at 312 ns before the hold latch took it, so
+the hold latch kept the last decision. In scratch transients with 1 ns
+steps and plus and minus 1 mV at the input, the drawn comparator's winning
+node reached the inverter's trip point 294 to 300 ns after the edge at
+slow_cold (211 ns at tt) against 128 ns for its schematic. The drawn latch
+nodes carry about 5 fF of wiring each, and each copy's 0.05 uA at slow_cold
+takes them down by 3.5 mV/ns. Near the threshold the decision was often
+not taken at all, and the search read the decision before.
+
+Attempts, each in scratch decks from the extracted comparator with the
+DAC's schematic and the bias block, not kept:
+
+* Copies of w=1, l=2 on 1.5 MOhm, two thirds of the sink's W/L, 0.17 uA at
+  tt (the design). The winning node reaches the trip point in 156 to
+  189 ns at slow_cold and 106 to 110 ns at tt, with mismatch samples 3
+  and 10 at slow_cold 168 to 180 ns. The trim bench on the same seven
+  samples at slow_cold then left code errors of 0 to 3 steps and threshold
+  errors up to 2.48 mV: four of seven still failed.
+* A slow input ramp (plus and minus 3 mV over 40 edges and back) showed a
+  memory: the sum nodes' difference just before an edge moved with the
+  last decision by 3.1 mV at slow_cold and 5.4 mV at tt, 0.79 and 1.25 mV at
+  the input, against 0.20 and 0.28 mV for the first drawn latch. When the
+  winning node falls, its copy leaves saturation and its gate takes charge
+  from its sum node; the precharge gives it back at the falling edge. A
+  latch that decides at 300 ns gives it back 12 ns later, one that decides
+  at 110 ns about 200 ns later, and the rest of the kick has not decayed by
+  the next edge.
+* Neutralising devices on the same half, gate on the sum node and channel
+  on set, cancel the kick in time with the decision. w=1, l=1.5 left
+  -0.61, -0.45 and -0.22 mV at slow_cold, tt and fast_hot, and w=0.75,
+  l=1.5 left -0.25, +0.02 and +0.26 mV: the inverter's timing moves the
+  balance with corner.
+* Neutralising devices across the halves, a copy's gate area on the other
+  half's latch node (w=1, l=1.5, the design): -0.04, +0.02 and +0.12 mV in
+  the scratch netlist, and on the drawn comparator with them 0.030, 0.038
+  and 0.133 mV. They add capacitance to the latch nodes, so the winning node
+  now takes 208 to 216 ns at slow_cold and 142 to 152 ns at tt in that
+  deck, and the decision bench's new row reads 222, 153 and 122 ns at
+  slow_cold, tt and fast_hot against 250.
+
+With both changes the trim bench (10 ns steps, note 38) met both rows on
+samples 3, 5, 8, 10 and 13 at slow_cold, with at most 1 code step and
+0.98 mV, and on sample 1 at tt and at fast_hot (scratch runs of
+benches/trim.py on those samples' CI decks with the comparator's new
+extraction). comparator_noise at fast_hot and 85 C is 0.281 mV, and the
+preamplifier residue of the settling bench at slow_cold fell from 0.447 to
+0.380 mV, both from signoff sim runs. The drawn comparator draws 1.22 uA
+at tt in the scratch transient with plus and minus 1 mV at its input, most
+of it crowbar current in the set and clear inverters while the winning
+node falls through their trip point, against 0.8 uA aimed at; that stays
+open in the pending list.
+
+38. Maximum step of the benches that clock the comparator
+---------------------------------------------------------
+
+The same ramp, on the drawn comparator with the trim bench's time steps
+(5 ns, at most 25 ns, with its marker pulses), gave decisions that flipped
+back and forth well away from the threshold at tt and slow_cold, while
+steps of at most 1 ns, 10 ns and 15 ns gave one clean flip each way. The
+latch integrates and regenerates 100 to 220 ns after the rising edge, in
+the stretch where the 25 ns maximum step held. The trim, receive, current
+and the two project-case decks now step at most 10 ns. On sample 1 at tt
+the trim bench took 5.97 CPU-minutes against 4.80 with 25 ns steps, on the
+same loaded machine.
+
+The marker pulses that put breakpoints through the first 50 ns after each
+rising edge (note 27's latch) are gone from the trim, receive and current
+decks. The ramp gave one clean flip each way without them at 10 ns at all
+three corners. On sample 2 at tt the trim bench took 5.85 CPU-minutes
+without them against 7.02 with them, and left 0.17 and 0.05 mV; sample 3 at
+slow_cold left 0.02 mV and no step without them, against 0.98 mV and one
+step with them. A decision near the threshold still moves by up to about a
+code with the time points, so the trim rows keep their margin by that
+much. The power-up trim now also steps at most 10 ns through its wait.

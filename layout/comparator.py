@@ -53,15 +53,19 @@ WELL_TIE    = 0.6        # device edge to the well tie's stub
 # Latch, mirrored: (name, x, gate side), the right half only. The cross
 # pair's gate contacts face each other and reach the opposite drains by
 # short jumpers, so each latch node keeps to its own half of one track.
-# One low-threshold implant covers both cross devices.
-LATCH_PMOS  = [("xcross_p", 1.6, -1), ("xprecharge_p", 4.3, 1), ("xset_p", 7.6, 1)]
-LATCH_NMOS  = [("xcopy_p", 2.5, 1), ("xset_n", 6.0, 1)]
+# One low-threshold implant covers both cross devices. The neutralising
+# devices stand innermost in the NMOS row, their channels on their own
+# half's latch node and their gate contacts facing each other, and reach
+# the other half's sum node by jumpers under the latch channel.
+LATCH_PMOS  = [("xcross_p", 1.6, -1), ("xprecharge_p", 4.3, -1), ("xset_p", 7.6, 1)]
+LATCH_NMOS  = [("xneutral_n", 2.5, -1), ("xcopy_p", 4.5, 1), ("xset_n", 7.6, 1)]
+NEUTRAL_TAP = 0.6           # a jumper's stub from the centre line, on the other half
 LATCH_GAP   = 1.8           # latch PMOS drain ends to the first track, room for the jumpers
 JUMPER_DROP = (0.75, 1.45)  # jumper heights under the PMOS centre line, met2 and met3
 TRIM_STUB   = 2.55          # dangling met1 on the met2 jumper's net, for equal latch nodes
 MIRROR = {
     "xcross_p": "xcross_n", "xprecharge_p": "xprecharge_n", "xset_p": "xclear_p",
-    "xcopy_p": "xcopy_n", "xset_n": "xclear_n",
+    "xcopy_p": "xcopy_n", "xset_n": "xclear_n", "xneutral_n": "xneutral_p",
     "xsense_p": "xsense_n", "xdeg_ref_p": "xdeg_ref_n", "xdeg_out_n": "xdeg_out_p",
     "xsource_p": "xsource_n", "xcopy_source_p": "xcopy_source_n",
 }
@@ -169,7 +173,7 @@ class Row:
         self.extent = [y, y]
         self.right = -1e9
 
-    def place(self, name, x, side, dummy_size=None, gate_stub=True):
+    def place(self, name, x, side, dummy_size=None, gate_stub=True, strap=False):
         if name is None:
             w, l = dummy_size
             drain, source, pads = fet(self.cell, self.kind, x, self.y, w, l, self.drain_up, side)
@@ -187,12 +191,22 @@ class Row:
             self.drain_side.drop(drain_net, x, drain[toward_drain])
             for pad in pads if gate_stub else ():
                 self.drain_side.drop(gate_net, (pad[0] + pad[2]) / 2, pad[toward_drain])
-        self.source_side.drop(source_net, x, source[toward_source])
+        if strap:
+            # the source joins the drain round the far side, a MOS capacitor
+            self.strap(drain, source, x, size["w"], side)
+        else:
+            self.source_side.drop(source_net, x, source[toward_source])
         self.sources.append((source_net, x))
         self.last = (drain, source)
         self.extent = [min(self.extent[0], drain[1], source[1]), max(self.extent[1], drain[3], source[3])]
         self.right = max(self.right, abs(x) + reach(w) + 0.5)
         return pads
+
+    def strap(self, drain, source, x, w, side):
+        far = x - (1 if side >= 0 else -1) * (w / 2 + 0.45)
+        rect(self.cell, "met1", far - 0.15, min(drain[1], source[1]), far + 0.15, max(drain[3], source[3]))
+        for end in (drain, source):
+            rect(self.cell, "met1", min(far - 0.15, end[0]), end[1], max(far + 0.15, end[2]), end[3])
 
     def tie_dummy(self, drain, source, pad, x, w, side):
         # drain round the far side and gate round the near side to the source
@@ -266,6 +280,28 @@ def cross_jumpers(cell, pad_left, pad_right, drain_x, centre_y):
     # The met3 jumper and its stacks carry more capacitance than the met2
     # one, so the left gate's stub runs on below it by TRIM_STUB to match.
     rect(cell, "met1", left_x - 0.15, lower - 0.25 - TRIM_STUB, left_x + 0.15, lower - 0.25)
+
+
+def neutral_jumpers(cell, channel, devices, pad_left, pad_right, centre_y):
+    """Joins each neutralising device's gate to the other half's sum node.
+
+    The right device's gate crosses on met2 at its contact's height and the
+    left device's on met2 below it, under the clock's met3 riser, and each
+    lands on a stub up to the latch channel's sum track on the far side of
+    the centre line.
+    """
+    for pad, top, y, x_to in ((pad_right, "met2", centre_y, -NEUTRAL_TAP),
+                              (pad_left, "met2", centre_y - 0.8, NEUTRAL_TAP)):
+        x = (pad[0] + pad[2]) / 2
+        name = "xneutral_n" if x > 0 else "xneutral_p"
+        net = devices[name][0][1]
+        if (net == "sum_n") != (x > 0):
+            raise ValueError(f"{name} no longer takes the other half's sum node")
+        rect(cell, "met1", x - 0.15, min(y, centre_y) - 0.25, x + 0.15, centre_y + 0.115)
+        for at in (x, x_to):
+            kit.stack(cell, (at - 0.25, y - 0.25, at + 0.25, y + 0.25), "met1", top)
+        rect(cell, top, min(x, x_to) - 0.25, y - 0.16, max(x, x_to) + 0.25, y + 0.16)
+        channel.drop(net, x_to, y)
 
 
 # ============================================================================
@@ -490,10 +526,12 @@ def draw(schematic):
     cross_pads = {}
     for row, plan in ((latch_p, LATCH_PMOS), (latch_n, LATCH_NMOS)):
         for name, x, side in plan:
-            crossed = name == "xcross_p"
-            cross_pads[MIRROR[name]] = row.place(MIRROR[name], -x, -side, gate_stub=not crossed)[0]
-            cross_pads[name] = row.place(name, x, side, gate_stub=not crossed)[0]
+            crossed = name in ("xcross_p", "xneutral_n")
+            strap = name == "xneutral_n"
+            cross_pads[MIRROR[name]] = row.place(MIRROR[name], -x, -side, gate_stub=not crossed, strap=strap)[0]
+            cross_pads[name] = row.place(name, x, side, gate_stub=not crossed, strap=strap)[0]
     cross_jumpers(cell, cross_pads["xcross_n"], cross_pads["xcross_p"], LATCH_PMOS[0][1], p_y)
+    neutral_jumpers(cell, latch, devices, cross_pads["xneutral_p"], cross_pads["xneutral_n"], n_y)
     reach_x = LATCH_PMOS[0][1] + cross["w"] / 2 + 0.4
     rect(cell, "lvtn", -reach_x, p_y - cross["l"] / 2 - 0.4, reach_x, p_y + cross["l"] / 2 + 0.4)
     span = max(latch_p.right, latch_n.right)

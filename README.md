@@ -166,7 +166,7 @@ current from a transient.
 | balun | `cells/balun.spice` | MIM capacitors, loss-compensating shunts, 250 ohm terminations, ret bypass | 0 |
 | detector | `cells/detector.spice` | Cross-coupled pair at 0.6 uA a device, replica pair, strong-inversion loads, gate bias, RF-shunt tie | 3.3 uA |
 | filter | `cells/filter.spice` | Two resistor-loaded stages, the second with common-mode feedback, 26 dB, 145 kHz | 4.7 uA |
-| comparator | `cells/comparator.spice` | Two degenerated pairs into resistor-set loads (gain about 4, pole near 1 MHz), precharged latch, output register | 0.76 uA |
+| comparator | `cells/comparator.spice` | Two degenerated pairs into resistor-set loads (gain about 4, pole near 1 MHz), precharged latch with neutralised copies, output register | 0.88 uA static; 1.22 uA drawn and clocked (design note 37) |
 | dac | `cells/dac.spice` | Folded 256-unit high_po string, 272 switches, half step | 0.5 uA |
 | bias | `cells/bias.spice` | Beta multiplier, start-up, PTAT and compensated currents | 0.9 uA |
 | testmux | `cells/testmux.spice` | Transmission gates to the test pins | 0 |

@@ -40,17 +40,17 @@ The drawn detector's RF nodes carry about 30 fF each to vss, mostly from the cap
 
 ## 4. Comparator
 
-Every transistor is drawn turned, with its gate along x and its gate contact beside it, between a channel of met2 tracks above and one below. From the top, the rows hold the eleven tail units with a dummy at each end, the four input devices with a dummy at each end, the two sinks with dummies, the latch, and the hold latch with the output register. The resistor bank lies across the bottom of the block, which is 160 um wide and 185 um tall.
+Every transistor is drawn turned, with its gate along x and its gate contact beside it, between a channel of met2 tracks above and one below. From the top, the rows hold the eleven tail units with a dummy at each end, the four input devices with a dummy at each end, the two sinks with dummies, the latch, and the hold latch with the output register. The resistor bank lies across the bottom of the block, which is 131 um wide and 183 um tall.
 
 The reference unit stands in the middle of the tail row, and the five units of each tail stand on either side of it in the order O R R O R and O O R O R, where O is tail_out and R is tail_ref. Both sets of places sum to zero, so both tails share the reference's centroid. A mirror image is not possible with five units a tail and the reference on the centre line.
 
-Everything from the input pairs to the latch is a mirror image about the block's centre line. The filter pair takes the outer places of its row and the threshold pair the inner ones, so the two pairs share a centroid. Each input device drives the sum node of its own half, which puts sum_n and everything that hangs on it on the left and sum_p and its partners on the right. Each input device sits in its own well, and a tap beyond its source end reaches its pair's tail by a stub of its own beside the source stub. The dummies' wells sit on vdd. The copies stand in the latch row as before, with their sources on the copy_p and copy_n tracks under it. Mirror nets share one track, and their risers stand at mirror places.
+Everything from the input pairs to the latch is a mirror image about the block's centre line. The filter pair takes the outer places of its row and the threshold pair the inner ones, so the two pairs share a centroid. Each input device drives the sum node of its own half, which puts sum_n and everything that hangs on it on the left and sum_p and its partners on the right. Each input device sits in its own well, and a tap beyond its source end reaches its pair's tail by a stub of its own beside the source stub. The dummies' wells sit on vdd. The latch's NMOS row holds, from the centre line outwards, the neutralising devices, the copies and the set and clear inverters' NMOS. The copies' sources reach the copy_p and copy_n tracks under the row. Each neutralising device is a MOS capacitor whose source is strapped round its far side to its drain on its own half's latch node; its gate contact faces the centre line and crosses it on a met2 jumper, the right one's at the contact's height and the left one's 0.8 um below, to a stub up to the other half's sum track. The precharge devices' gate contacts face the centre line, so the clock's stubs stay clear of the copies' stubs. Mirror nets share one track, and their risers stand at mirror places.
 
-The bank holds 168 pieces and a dummy at each end. Every resistor is cut into the fewest even number of equal pieces of at most 96 um whose length lies on the grid, so both of its ends reach the channel above the bank and nothing connects below it. From the centre line outwards, each half holds its sense resistor (32 pieces of 81.25 um), its two degeneration resistors (two pieces of 50 um each), its sink's source resistor (16 pieces of 62.5 um) and its copy's source resistor (32 pieces of 93.75 um). The sense resistors meet on the centre line at centre. The dummies' straps carry vss down to a substrate tap under the bank.
+The bank holds 136 pieces and a dummy at each end. Every resistor is cut into the fewest even number of equal pieces of at most 96 um whose length lies on the grid, so both of its ends reach the channel above the bank and nothing connects below it. From the centre line outwards, each half holds its sense resistor (32 pieces of 81.25 um), its two degeneration resistors (two pieces of 50 um each), its sink's source resistor (16 pieces of 62.5 um) and its copy's source resistor (16 pieces of 93.75 um). The sense resistors meet on the centre line at centre. The dummies' straps carry vss down to a substrate tap under the bank.
 
 The nets of one node that cross the block, such as the supplies, the tails and centre, rise either at both mirror places or where they cross no mirror net's track. The supplies rise on both outer edges, centre at 42 um either side, and the clock and dout next to each other on the centre line. The mirror nets that reach the bank rise outside the logic rows, because a sum riser beside the dout riser took 0.6 fF more than its partner.
 
-The cross pair's gates face each other and reach the opposite drains by two short jumpers, latch_p's on met2 and latch_n's on met3, and latch_p carries a dangling met1 stub of 2.55 um that balances the extra capacitance of the met3 jumper. The cross devices are low-threshold PMOS under one lvtn implant that covers both. The clock's track is the lowest in the latch channel, so its riser leaves on the centre line below every latch track. In the extracted comparator latch_p and latch_n carry 5.376 and 5.378 fF, sum_p and sum_n 18.35 and 18.39 fF, and copy_p and copy_n 14.17 fF each. The probed nets sum_p, sum_n, centre, copy_p, copy_n, latch_p and latch_n are labelled on their met2 tracks. On the extracted comparator, `signoff run signoff/comparator.toml` gives `decide` offsets of 0.13, -0.12 and 0.36 mV at tt, slow_cold and fast_hot, with no wrong decision.
+The cross pair's gates face each other and reach the opposite drains by two short jumpers, latch_p's on met2 and latch_n's on met3, and latch_p carries a dangling met1 stub of 2.55 um that balances the extra capacitance of the met3 jumper. The cross devices are low-threshold PMOS under one lvtn implant that covers both. The clock's track is the lowest in the latch channel, so its riser leaves on the centre line below every latch track. In the extracted comparator latch_p and latch_n carry 6.58 and 6.60 fF of wiring, sum_p and sum_n 19.92 and 19.80 fF, and copy_p and copy_n 12.83 fF each; set and clear, which the hold latch's unmirrored rows reach, carry 9.65 and 7.30 fF. The probed nets sum_p, sum_n, centre, copy_p, copy_n, latch_p and latch_n are labelled on their met2 tracks. On the extracted comparator, `signoff run signoff/comparator.toml` gives `decide` offsets of 0.13, 0.13 and 0.61 mV at tt, slow_cold and fast_hot, with no wrong decision, and decisions taken within 149, 220 and 121 ns of the rising edge.
 
 Ports are on met3 at the edges: out_p, out_n, ref_n, ref_p, ibias and vdd at the top, and clk, dout and vss at the bottom.
 
