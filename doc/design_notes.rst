@@ -778,7 +778,9 @@ With both changes the trim bench (10 ns steps, note 38) met both rows on
 samples 3, 5, 8, 10 and 13 at slow_cold, with at most 1 code step and
 0.98 mV, and on sample 1 at tt and at fast_hot (scratch runs of
 benches/trim.py on those samples' CI decks with the comparator's new
-extraction). comparator_noise at fast_hot and 85 C is 0.281 mV, and the
+extraction). In the CI run of b43dbaa all 60 samples met both rows, with
+at most 0.77 mV (fast_hot sample 17) and 1 step (tt sample 18, fast_hot
+samples 5, 9 and 17, slow_cold sample 9). comparator_noise at fast_hot and 85 C is 0.281 mV, and the
 preamplifier residue of the settling bench at slow_cold fell from 0.447 to
 0.380 mV, both from signoff sim runs. The drawn comparator draws 1.22 uA
 at tt in the scratch transient with plus and minus 1 mV at its input, most

@@ -26,22 +26,22 @@ project cases and the drawn blocks' own verdicts. They are written by
 
 <!-- results: written by doc/results.py from the last signoff run -->
 
-From `signoff run signoff/lufbal.toml` on 2026-12-26 10:59 UTC, at commit e08664c, verdict FAIL. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. The noise figures are `.noise` estimates, and the comparator's offset comes from operating points.
+From `signoff run signoff/lufbal.toml` on 2026-12-26 15:47 UTC, at commit b43dbaa, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. The noise figures are `.noise` estimates, and the comparator's offset comes from operating points.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Trim, then silence decides 0 and a 3 us burst at -32 dBm decides 1 (schematic, typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted core |
 | Trim, then silence decides 0 and a 3 us burst at -32 dBm decides 1 (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted core |
-| Filter output rise over a 3 us burst at -32 dBm (schematic) | at least 8 | 9.8742 | mV | slow_cold | 9.8742 | 10.972 | met on the schematic | extracted core |
-| Total supply current, receiving, from a transient (transistors) | at most 11 | 10.229 | uA | tt | 10.229 | 10.229 | met on the schematic | extracted core |
+| Filter output rise over a 3 us burst at -32 dBm (schematic) | at least 8 | 9.8803 | mV | slow_cold | 9.8803 | 10.973 | met on the schematic | extracted core |
+| Total supply current, receiving, from a transient (transistors) | at most 11 | 10.323 | uA | tt | 10.323 | 10.323 | met on the schematic | extracted core |
 | Balun amplitude imbalance at 2.45 GHz, detector load, capacitor mismatch | at most 0.5 | 0.15847 | dB | tt sample 12 | 0.00088764 | 0.15847 | met on the schematic | extracted core |
 | Balun phase imbalance from 180 deg at 2.45 GHz, detector load, capacitor mismatch | at most 5 | 1.1185 | deg | fast_hot sample 12 | 0.00053529 | 1.1185 | met on the schematic | extracted core |
 | Input S11 at 2.45 GHz, 50 ohm source (extracted core once drawn) | at most -8 | -15.494 | dB | fast_hot | -20.047 | -15.494 | met on the schematic | extracted core |
 | Input S11 at 2.45 GHz, stretch goal | at most -12 | -15.494 | dB | fast_hot | -20.047 | -15.494 | met on the schematic (stretch) | extracted core |
-| Magnitude of trimmed threshold less idle level less 4 mV, at the comparator input (schematic) | at most 1.5 |  | mV |  |  |  | not measured | extracted core |
-| Magnitude of sequencer code less swept best code | at most 1 |  | steps |  |  |  | not measured | extracted core |
+| Magnitude of trimmed threshold less idle level less 4 mV, at the comparator input (schematic) | at most 1.5 | 0.7656 | mV | fast_hot sample 17 | 0.0156 | 0.7656 | met on the schematic | extracted core |
+| Magnitude of sequencer code less swept best code | at most 1 | 1 | steps | tt sample 18 | 0 | 1 | met on the schematic | extracted core |
 | Noise at the comparator input, 1 kHz to 10 MHz, 85 C (.noise estimate) | at most 0.5 | 0.4594 | mV | fast_hot temp=85 | 0.41136 | 0.4594 | met on the schematic | extracted core |
-| Least phase margin over every feedback loop in the receiver | at least 45 | 68.85 | deg | fast_hot | 68.85 | 70.43 | met on the schematic | extracted core |
+| Least phase margin over every feedback loop in the receiver | at least 45 | 69.42 | deg | fast_hot | 69.42 | 70.93 | met on the schematic | extracted core |
 | Supply ramp to every bias current within 10% of its final value | at most 50 | 19.975 | us | slow_cold | 9.45 | 19.975 | met on the schematic | extracted core |
 | 12-bit patterns recovered of 1000 at -32 dBm (model, this corner's block parameters) | at least 99 |  | % |  |  |  | not measured | model |
 | Least input power with 99% of patterns recovered (model), stretch goal | at most -35 |  | dBm |  |  |  | not measured (stretch) | model |
@@ -52,23 +52,23 @@ From `signoff run signoff/lufbal.toml` on 2026-12-26 10:59 UTC, at commit e08664
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | flow |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | flow |
 | Filter small-signal gain change over plus and minus 100 mV of output offset (schematic) | at most 15 | 9.2687 | % | slow_cold | 4.3994 | 9.2687 | met on the schematic | extracted core |
-| Filter pole shift over plus and minus 100 mV of output offset, either pole (schematic) | at most 15 | 0.43371 | % | fast_hot | 0.2781 | 0.43371 | met on the schematic | extracted core |
-| Comparator's own decision noise: preamplifier output from the comparator's and DAC's devices, 1 kHz to 10 MHz, 85 C, referred to its input by its gain (.noise estimate) | at most 0.3 | 0.28299 | mV | fast_hot temp=85 | 0.27641 | 0.28299 | met on the schematic | extracted core |
-| Comparator input offset at code 128 with the tie on, from its copies' balance, sigma over 20 samples | at most 5 | 3.827 | mV | tt, sigma of 20 samples | 3.827 | 3.827 | met on the schematic | extracted core |
+| Filter pole shift over plus and minus 100 mV of output offset, either pole (schematic) | at most 15 | 0.43371 | % | fast_hot | 0.27804 | 0.43371 | met on the schematic | extracted core |
+| Comparator's own decision noise: preamplifier output from the comparator's and DAC's devices, 1 kHz to 10 MHz, 85 C, referred to its input by its gain (.noise estimate) | at most 0.3 | 0.28116 | mV | fast_hot temp=85 | 0.27638 | 0.28116 | met on the schematic | extracted core |
+| Comparator input offset at code 128 with the tie on, from its copies' balance, sigma over 20 samples | at most 5 | 2.6202 | mV | tt, sigma of 20 samples | 2.6202 | 2.6202 | met on the schematic | extracted core |
 
-The project cases, from `signoff run signoff/cases.toml` on 2026-12-26 10:27 UTC, verdict FAIL, use the same drawn blocks as the receiver. Their limits are the project's own.
+The project cases, from `signoff run signoff/cases.toml` on 2026-12-26 15:34 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Project case: with the tie on, a 3 us burst at -32 dBm moves the filter output by less than half a DAC step, over the burst and 1 us after it | at most 0.5 | 0.37746 | mV | slow_cold | 0.37746 | 0.37746 | met on the schematic | extracted core |
-| Project case: burst rise at -32 dBm over 3 us with a detector offset held for +90 mV idle at the filter output | at least 8 | 8.9899 | mV | slow_cold | 8.9899 | 8.9899 | met on the schematic | extracted core |
-| Project case: burst rise at -32 dBm over 3 us with a detector offset held for -90 mV idle at the filter output | at least 8 | 9.0778 | mV | slow_cold | 9.0778 | 9.0778 | met on the schematic | extracted core |
-| Project case: threshold error after a trim with plus 5 mV held at the filter input (about 100 mV at its output) | at most 1.5 | 1.0156 | mV | tt | 0.0156 | 1.0156 | met on the schematic | extracted core |
-| Project case: threshold error after a trim with minus 5 mV held at the filter input | at most 1.5 | 0.7656 | mV | tt | 0.0469 | 0.7656 | met on the schematic | extracted core |
-| Project case: threshold error at 1.62 V with the code trimmed at 1.8 V | at most 1.5 | 0.1094 | mV | fast_hot | 0.0156 | 0.1094 | met on the schematic | extracted core |
-| Project case: threshold error at 1.98 V with the code trimmed at 1.8 V | at most 1.5 | 0.5469 | mV | fast_hot | 0.0156 | 0.5469 | met on the schematic | extracted core |
-| Project case: threshold error at -40 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.2344 | mV | tt | 0.2344 | 0.2344 | met on the schematic | extracted core |
-| Project case: threshold error at 85 C with the code trimmed at 27 C, without a retrim | at most 1.5 |  | mV |  |  |  | not measured | extracted core |
+| Project case: with the tie on, a 3 us burst at -32 dBm moves the filter output by less than half a DAC step, over the burst and 1 us after it | at most 0.5 | 0.3774 | mV | slow_cold | 0.3774 | 0.3774 | met on the schematic | extracted core |
+| Project case: burst rise at -32 dBm over 3 us with a detector offset held for +90 mV idle at the filter output | at least 8 | 8.9907 | mV | slow_cold side=1 | 8.9907 | 8.9907 | met on the schematic | extracted core |
+| Project case: burst rise at -32 dBm over 3 us with a detector offset held for -90 mV idle at the filter output | at least 8 | 9.0787 | mV | slow_cold side=-1 | 9.0787 | 9.0787 | met on the schematic | extracted core |
+| Project case: threshold error after a trim with plus 5 mV held at the filter input (about 100 mV at its output) | at most 1.5 | 0.4844 | mV | slow_cold | 0.0156 | 0.4844 | met on the schematic | extracted core |
+| Project case: threshold error after a trim with minus 5 mV held at the filter input | at most 1.5 | 0.4531 | mV | fast_hot | 0.0469 | 0.4531 | met on the schematic | extracted core |
+| Project case: threshold error at 1.62 V with the code trimmed at 1.8 V | at most 1.5 | 0.2344 | mV | fast_hot | 0.0469 | 0.2344 | met on the schematic | extracted core |
+| Project case: threshold error at 1.98 V with the code trimmed at 1.8 V | at most 1.5 | 0.7656 | mV | fast_hot | 0.0469 | 0.7656 | met on the schematic | extracted core |
+| Project case: threshold error at -40 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.0781 | mV | tt | 0.0781 | 0.0781 | met on the schematic | extracted core |
+| Project case: threshold error at 85 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.1094 | mV | tt | 0.1094 | 0.1094 | met on the schematic | extracted core |
 | Project case: code of a power-up trim from a supply ramp less the TEST trim's code | at most 1 | 0 | steps | slow_cold | 0 | 0 | met on the schematic | extracted core |
 
 Each drawn block has a sign-off of its own, with DRC, LVS, extraction and rows on the block alone. The verdicts of the same run are listed below.
@@ -176,33 +176,33 @@ taken from the transistors alone.
 
 ## 5. Bench times
 
-The times below are wall times from the CI run of commit e08664c on this
-project's 8-core machine, with the receiver's configuration on five cores
-and the project cases and drawn blocks on three, and with the mismatch cases
-on three more for its first 35 minutes. They are longer than each run's CPU
-time. The decision and settling rows come from the comparator's and the
-DAC's own configurations.
+The times below are wall times from the CI run of commit b43dbaa on a clean
+clone with an empty HOME, on this project's 8-core machine, with the
+receiver's configuration on five cores and the project cases and drawn
+blocks on three. They are longer than each run's CPU time. The decision and
+settling rows come from the comparator's and the DAC's own configurations.
+Every bench that clocks the comparator steps at most 10 ns (design note 38).
 
 | Bench | Form | Time |
 |---|---|---|
-| `receive` | deck with the co-simulated sequencer, KLU | 36 to 38 min a corner |
-| `trim` | command, one sample, KLU | 5.9 min median, 9.0 min at most |
-| `current` | deck with the co-simulated sequencer, KLU | 5.3 min |
-| `case_filter_offset` | deck, one burst a run, KLU | about 78 min for the one run that held both bursts |
-| `case_tie` | deck, KLU | 25 min |
-| trim cases | command, one run | 8 to 12 min |
+| `receive` | deck with the co-simulated sequencer, KLU | 24 to 26 min a corner |
+| `trim` | command, one sample, KLU | 5.6 min median, 6.2 min at most |
+| `current` | deck with the co-simulated sequencer, KLU | 3.9 min |
+| `case_filter_offset` | deck, one burst a run, KLU | 37 to 38 min a run, two runs |
+| `case_tie` | deck, KLU | 17 min |
+| `case_power_up` | command, two trim runs | 21 min |
+| other trim cases | command, one run | 5 to 11 min |
+| `decide` | deck, 1 ns steps | 5 to 6 min a corner |
+| `dac_settle` | deck | about 6 min a corner |
 | `offset` | deck, operating points | about 10 s a sample |
-| `noise` | deck, `.noise`, two runs | about 20 s |
+| `noise` | deck, `.noise`, two runs | about 12 s |
 | `balun`, `match` | deck, AC | about 1 s a run |
 
-That CI run did not pass. The trim rows failed at slow_cold on 7 of 20
-samples with the redesigned comparator (design note 37). Signoff also took
-the temperature case's 0.047 mV at 85 C for a figure without its unit
-prefix, and the trim benches now declare
-their threshold errors as printed. Its one filter-offset run held both
-bursts for about 78 minutes against a 90-minute time-out, so the two bursts
-now run as separate runs. No whole `.ci/run` has been run since those two
-changes. CI aims at 30 minutes and at most 40 on 8 cores, and it takes far
-longer. The trim's 60 samples, now three cycles a bit, and the three
-receive runs take most of it. `make carrier-trim` took 2.0 hours beside other simulations,
+That CI run passed (exit 0) in 5672 s, about 95 minutes: the receiver's
+configuration gave OPEN on the pending rows alone, the project cases, the
+balun, comparator, detector and filter PASS, and the DAC OPEN on its
+preamplifier-settling row. CI aims at 30 minutes and at most 40 on 8 cores,
+and it takes far longer. The trim's 60 samples, three cycles a bit, take
+most of it, then the three receive runs and the two filter-offset runs.
+`make carrier-trim` took 2.0 hours beside other simulations,
 and `make crossings` 55 minutes, on earlier designs.
