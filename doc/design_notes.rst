@@ -721,6 +721,17 @@ at the new temperature. The samples that miss stay in the pending list with
 their figures. That run ended SIGNOFF FAIL on these four rows, because
 they were not yet in the pending list.
 
+With the comparator of note 37, ``make mismatch-cases`` was run again on
+commit 0f63d12 (``signoff run signoff/mismatch/mismatch.toml -j 8``, alone
+on the machine). At 1.62 V all eight samples stayed within 1.24 mV. At
+1.98 V sample 2 left 1.77 mV and the other seven at most 0.99 mV. At -40 C
+samples 1, 2, 4, 6 and 8 left 3.02, 2.08, 2.08, 1.52 and 1.77 mV, and at
+85 C samples 4, 5 and 8 left 2.05, 1.77 and 1.52 mV; the rest stayed within
+1.11 mV. Sample 2's move at -40 C fell from 5.77 to 2.08 mV, while samples
+5, 6 and 8, within 1.36 mV before, now miss by up to 0.27 mV. A decision
+near the threshold moves by up to about a code with the time points (note
+38), which is of the order of those changes. The retrim remains the fix.
+
 37. Trim at slow_cold with the redesigned comparator
 ----------------------------------------------------
 
