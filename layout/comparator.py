@@ -203,6 +203,7 @@ class Row:
         return pads
 
     def strap(self, drain, source, x, w, side):
+        # drain and source joined by met1 round the side away from the gate contact
         far = x - (1 if side >= 0 else -1) * (w / 2 + 0.45)
         rect(self.cell, "met1", far - 0.15, min(drain[1], source[1]), far + 0.15, max(drain[3], source[3]))
         for end in (drain, source):
@@ -210,10 +211,7 @@ class Row:
 
     def tie_dummy(self, drain, source, pad, x, w, side):
         # drain round the far side and gate round the near side to the source
-        far = x - (1 if side >= 0 else -1) * (w / 2 + 0.45)
-        rect(self.cell, "met1", far - 0.15, min(drain[1], source[1]), far + 0.15, max(drain[3], source[3]))
-        for end in (drain, source):
-            rect(self.cell, "met1", min(far - 0.15, end[0]), end[1], max(far + 0.15, end[2]), end[3])
+        self.strap(drain, source, x, w, side)
         rect(self.cell, "met1", pad[0], min(pad[1], source[1]), pad[2], max(pad[3], source[3]))
         rect(self.cell, "met1", min(source[0], pad[0]), source[1], max(source[2], pad[2]), source[3])
 
@@ -290,8 +288,7 @@ def neutral_jumpers(cell, channel, devices, pad_left, pad_right, centre_y):
     lands on a stub up to the latch channel's sum track on the far side of
     the centre line.
     """
-    for pad, top, y, x_to in ((pad_right, "met2", centre_y, -NEUTRAL_TAP),
-                              (pad_left, "met2", centre_y - 0.8, NEUTRAL_TAP)):
+    for pad, y, x_to in ((pad_right, centre_y, -NEUTRAL_TAP), (pad_left, centre_y - 0.8, NEUTRAL_TAP)):
         x = (pad[0] + pad[2]) / 2
         name = "xneutral_n" if x > 0 else "xneutral_p"
         net = devices[name][0][1]
@@ -299,8 +296,8 @@ def neutral_jumpers(cell, channel, devices, pad_left, pad_right, centre_y):
             raise ValueError(f"{name} no longer takes the other half's sum node")
         rect(cell, "met1", x - 0.15, min(y, centre_y) - 0.25, x + 0.15, centre_y + 0.115)
         for at in (x, x_to):
-            kit.stack(cell, (at - 0.25, y - 0.25, at + 0.25, y + 0.25), "met1", top)
-        rect(cell, top, min(x, x_to) - 0.25, y - 0.16, max(x, x_to) + 0.25, y + 0.16)
+            kit.stack(cell, (at - 0.25, y - 0.25, at + 0.25, y + 0.25), "met1", "met2")
+        rect(cell, "met2", min(x, x_to) - 0.25, y - 0.16, max(x, x_to) + 0.25, y + 0.16)
         channel.drop(net, x_to, y)
 
 

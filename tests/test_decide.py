@@ -48,13 +48,18 @@ def pulses(delays_ns, falling=False):
     return " ".join(points)
 
 
-def decide_ns(folder, set_delays, clear_delays, falling=False):
+def run_deck(folder, text):
+    """decide_ns printed by a deck, or None."""
     deck = folder / "deck.sp"
-    deck.write_text(DECK.format(set_points=pulses(set_delays, falling), clear_points=pulses(clear_delays),
-                                measure=measure_lines()))
+    deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=60)
     found = re.search(r"^decide_ns = (\S+)", done.stdout, re.M)
     return float(found.group(1)) if found else None
+
+
+def decide_ns(folder, set_delays, clear_delays, falling=False):
+    return run_deck(folder, DECK.format(set_points=pulses(set_delays, falling), clear_points=pulses(clear_delays),
+                                        measure=measure_lines()))
 
 
 def split(delays):
@@ -97,9 +102,6 @@ def test_a_falling_set_is_no_decision(tmp_path):
 
 
 def test_a_missing_node_gives_no_passing_figure(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text(DECK.replace("vclear clear 0 pwl({clear_points})\n", "").format(
+    found = run_deck(tmp_path, DECK.replace("vclear clear 0 pwl({clear_points})\n", "").format(
         set_points=pulses({edge: 100 for edge in SCORED}), measure=measure_lines()))
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    found = re.search(r"^decide_ns = (\S+)", done.stdout, re.M)
-    assert found is None or float(found.group(1)) > 250
+    assert found is None or found > 250
