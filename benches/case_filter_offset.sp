@@ -77,10 +77,13 @@ end
 * ----------------------------------------------------------------------------
 * The run holds one side of the offset, from the side parameter that each
 * row sets, so the two bursts run side by side. The p source alone is swept
-* first, which moves the input common mode by half its value. Each result is then split over both sources and corrected
-* from operating points at the swept slope. A crossing not found leaves 1 V,
-* and the case then prints no figure.
-dc vshift_p -20m 20m 0.5m
+* first, which moves the input common mode by half its value. Each result is
+* then split over both sources and corrected from operating points at the
+* swept slope. A crossing not found leaves 1 V, and the case then prints no
+* figure. Every point of the sweep takes ngspice's gmin stepping, about 4 s
+* each at slow_cold, so the sweep steps 2 mV: the corrections land on the
+* same offset as with 0.5 mV steps, to 0.01 uV (design note 39).
+dc vshift_p -20m 20m 2m
 let output = v(out_p) - v(out_n)
 let shift_plus  = 1
 let shift_minus = 1

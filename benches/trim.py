@@ -67,6 +67,9 @@ xsequencer clk rst_n test dout tie trim done code7 code6 code5 code4 code3 code2
 + {rows_down}
 + vdd 0 sequencer
 .control
+* Only the nodes that the run reads are kept, which cut a trim run at tt by
+* about a tenth (design note 39).
+save out_p out_n done code0 code1 code2 code3 code4 code5 code6 code7
 stop when v(done) > {done_level}
 tran 5n {stop} 0 10n
 let difference = v(out_p) - v(out_n)
@@ -312,6 +315,8 @@ def main():
     for line in (pathlib.Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit").read_text().splitlines():
         session.command(line)
     session.command(f"source {path}")
+    # The searches read the filter output and the comparator's output alone.
+    session.command("save out_p out_n dout")
     searches = Searches(session, vdd)
     try:
         # Both runs must draw the same mismatch sample, which the idle level

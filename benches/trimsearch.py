@@ -67,13 +67,23 @@ def toggle_code(decide, start, steps=24):
     raise SearchError(f"no toggle within {steps} codes of {start}")
 
 
-def threshold_offset(decide, low_mv=-32.0, high_mv=32.0, resolution_mv=0.05):
+def threshold_offset(decide, low_mv=-4.0, high_mv=12.0, widest_mv=32.0, resolution_mv=0.05):
     """Offset, in mV, that brings the idle level up to the threshold.
 
-    decide(offset_mv) gives 0 below the threshold and 1 above it.
+    decide(offset_mv) gives 0 below the threshold and 1 above it. The first
+    bracket, low_mv to high_mv, holds the target with room for the trim's
+    error, so a trimmed code takes two decisions fewer than a bracket of plus
+    and minus widest_mv at the same resolution. A threshold beyond it moves
+    the bracket out to widest_mv on that side.
     """
-    if decide(low_mv) != 0 or decide(high_mv) != 1:
-        raise SearchError(f"the threshold lies outside {low_mv:g} to {high_mv:g} mV of the idle level")
+    if decide(low_mv) != 0:
+        low_mv, high_mv = -widest_mv, low_mv
+        if decide(low_mv) != 0:
+            raise SearchError(f"the threshold lies below {low_mv:g} mV of the idle level, or the decisions fall with offset")
+    elif decide(high_mv) != 1:
+        low_mv, high_mv = high_mv, widest_mv
+        if decide(high_mv) != 1:
+            raise SearchError(f"the threshold lies above {high_mv:g} mV of the idle level")
     steps = math.ceil(math.log2((high_mv - low_mv) / resolution_mv))
     for _ in range(steps):
         middle = (low_mv + high_mv) / 2

@@ -821,3 +821,51 @@ slow_cold left 0.02 mV and no step without them, against 0.98 mV and one
 step with them. A decision near the threshold still moves by up to about a
 code with the time points, so the trim rows keep their margin by that
 much. The power-up trim now also steps at most 10 ns through its wait.
+
+39. CI time of the trim and the filter-offset case
+--------------------------------------------------
+
+The CI run of b43dbaa took 95 minutes against the 40 aimed at. The trim
+bench's 60 samples take most of it, and each sample is two ngspice runs of
+the whole receiver: the TEST trim (about 45 us at tt, 6479 time points,
+22691 Newton iterations) and the held transient of the searches. A rusage
+of the trim run on sample 1 at tt (the CI deck) put 71% of its 111 s in
+the device loads, about 3.5 ms an iteration. Of the receiver's 470 or so
+MOSFETs, 277 are the DAC's switches. The points are set by the 10 ns
+maximum step (note 38), not by the latch's edges.
+
+Levers measured, each on sample 1 at tt with the netlists of that CI run,
+side by side on this machine with other runs:
+
+- Save lists. The trim run kept every node at every point. With only the
+  nodes that it reads saved, the run took 111 s against 126 s, with the same
+  code bits and idle level, and 378 MB against 534 MB. The searches session
+  saves only the filter output and the comparator's output. Kept. The
+  receive deck, a batch run without a control section, showed no change
+  (21.9 against 21.6 minutes, the same memory), so it was left as it was.
+- First bracket of the threshold searches. Each search bracketed plus and
+  minus 32 mV and took 13 decisions. It now brackets -4 to 12 mV, which
+  holds the 4 mV target with room for the trim's error, and widens to 32 mV
+  on the side where the threshold lies beyond it. It takes 11 decisions on
+  the same grid of 0.031 mV, so the figures are unchanged: code 152, 0.2344
+  mV, 24 decisions against 28. With both changes the sample took 260 s
+  against 293 s, both beside two receive runs.
+- Device bypass (`.option bypass=1`). The trim run took 92 s against 111 s,
+  but the idle level with the tie on moved from 17.23 to 16.81 mV, more
+  than the searches resolve, so it was not kept.
+
+The filter-offset case spent a fifth of its time before its burst. Every
+point of its DC sweep failed the plain Newton solve and took ngspice's true
+gmin stepping, about 2200 iterations each (84 of 84 solves in a copy of the
+slow_cold deck with a 0.3 us burst). Iteration limits of 500 did not avoid
+it, and the bias block alone needs gmin stepping too. The sweep now steps 2
+mV in place of 0.5 mV. That copy took 3.5 minutes against 7.3, and the
+corrected offset moved from 5.09956 to 5.09955 mV, with the same idle level
+and rise.
+
+The trim's floor stays. At 260 s a sample beside other runs, the 60
+samples alone are about 260 CPU-minutes, over 32 minutes on 8 cores,
+before the three receive runs (about 22 minutes each) and the project
+cases. The locked trim rows keep their samples and corners, so CI cannot
+reach 40 minutes on this machine with this bench. The CI run after these
+changes is in the README's bench times.

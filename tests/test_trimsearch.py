@@ -81,6 +81,36 @@ def test_threshold_offset_swapped_sense_fails():
         trimsearch.threshold_offset(lambda offset: int(offset < 3.3))
 
 
+def counted(threshold_mv):
+    """A comparator with a known threshold, and the list of offsets it was asked."""
+    asked = []
+    return asked, lambda offset: asked.append(offset) or int(offset > threshold_mv)
+
+
+def test_threshold_offset_in_the_first_bracket_takes_eleven_decisions():
+    asked, decide = counted(4.6)
+    assert trimsearch.threshold_offset(decide) == pytest.approx(4.6, abs=0.02)
+    assert asked[:2] == [-4.0, 12.0] and len(asked) == 11
+
+
+@pytest.mark.parametrize("threshold_mv", [-20.3, -4.2, 12.4, 25.7])
+def test_threshold_offset_beyond_the_first_bracket_widens_on_its_side(threshold_mv):
+    asked, decide = counted(threshold_mv)
+    assert trimsearch.threshold_offset(decide) == pytest.approx(threshold_mv, abs=0.03)
+    assert asked[1:3] == ([-32.0, -18.0] if threshold_mv < 0 else [12.0, 32.0])
+
+
+@pytest.mark.parametrize("threshold_mv", [-40.0, 40.0])
+def test_threshold_offset_beyond_the_widest_bracket_fails(threshold_mv):
+    with pytest.raises(trimsearch.SearchError):
+        trimsearch.threshold_offset(counted(threshold_mv)[1])
+
+
+def test_threshold_offset_without_any_one_fails():
+    with pytest.raises(trimsearch.SearchError):
+        trimsearch.threshold_offset(lambda offset: 0)
+
+
 def test_best_code_rounds_to_nearest():
     assert trimsearch.best_code(139, 0.4, 1.0) == 143
     assert trimsearch.best_code(139, 0.7, 1.0) == 142
