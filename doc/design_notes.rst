@@ -799,6 +799,23 @@ of it crowbar current in the set and clear inverters while the winning
 node falls through their trip point, against 0.8 uA aimed at; that stays
 open in the pending list.
 
+The latch's own noise was estimated again for these copies, by hand from
+note 34's method. A scratch transient of the drawn comparator at tt (1 ns
+steps, plus and minus 1 mV at its input) put the losing latch node's lowest
+point 59 to 63 ns after the rising edge, 0.49 V below the supply, which
+with the copies' 0.17 uA makes about 21 fF a node. Each copy on its 1.5
+MOhm source resistor has a gm of about 0.55 uS (gm times R near 5, from
+the moderate-inversion expression, not from an operating point), and its
+current noise is near the resistor's 4kT/R. Over 60 ns the two copies
+leave about 23 aC rms, against 135 fC a volt at the input through the
+preamplifier's gain of 4.1, which is 0.17 mV. The nodes' kT/C adds about
+0.10 mV. Together about 0.20 mV at the comparator input, against the
+preamplifier's own 0.28 mV, so the latch is still not under a third of it.
+Since the input-referred figure goes as the square root of R over the
+integration time, divided by the gain, a third would take a preamplifier
+gain near 9 or a latch about five times slower, which the 312 ns high
+phase at slow_cold does not allow. It stays open in the pending list.
+
 38. Maximum step of the benches that clock the comparator
 ---------------------------------------------------------
 
