@@ -869,3 +869,31 @@ before the three receive runs (about 22 minutes each) and the project
 cases. The locked trim rows keep their samples and corners, so CI cannot
 reach 40 minutes on this machine with this bench. The CI run after these
 changes is in the README's bench times.
+
+50. Second pole of the model's filter
+-------------------------------------
+
+The model steps its filter at 31.25 ns, a twentieth of a clock period. The
+first cut stepped both poles as if each were driven by a level held over
+the step, but the second pole is driven by the first one's output, which
+moves within the step. Its step response then ran about half a step ahead
+of the two-pole answer, 3.5% high at 0.65 us. The second pole is now
+stepped for a drive that moves linearly over the step, which brings the
+response within 0.2% from the third step on, and the filter noise is scaled
+by the sum of the squared impulse response of the same recursion. The
+first run at tt used the earlier recursion and gave the same recovered
+share and trim figures.
+
+51. Strong signals in the model
+-------------------------------
+
+The first sensitivity search walked down from -20 dBm and stopped at its
+first miss, which came at once. At -20 dBm the model's filter output rises
+by 204 mV, and the two poles (192 and 205 kHz at tt) leave about 6 mV of a
+one's tail at the last clock edge of a following zero, above the threshold
+4 mV over idle. The search now walks down from -32 dBm for the sensitivity
+and up from it for `overload_dbm`, the greatest power at which 99% of the
+patterns are still recovered (-22.5 dBm at tt). The model's filter is
+linear, while the transistor filter compresses past about 100 mV of
+output, so the model does not bound the real upper level. The
+specification sets no upper level.

@@ -117,7 +117,8 @@ The findings and their status are listed in the table below.
      - Not fixed yet. A periodic retrim from a slow timer is the candidate.
      - project case, trim at 27 C, then the threshold at -40 C and 85 C
        without a new trim
-     - case met at the nominal sample; retrim not built
+     - case met at the nominal sample; the model's case, with and without
+       a retrim, met at tt; retrim not built in the sequencer
    * - L
      - Subthreshold filter transconductors cannot carry a 3 sigma offset at
        the filter output without losing gain or clipping.
@@ -133,7 +134,9 @@ The findings and their status are listed in the table below.
      - Not fixed yet. Average searches or comparisons, and run the trim with
        noise in the model.
      - model trim with noise, then pattern recovery on its threshold
-     - open, see the pending list
+     - model built; at tt 200 trims with noise left at most 1.00 mV and the
+       worst of them recovered 100% of the patterns; other corners not run,
+       see the pending list
    * - N
      - The plan moves ref_n down by half a step during the search. The
        search keeps the highest code whose threshold lies under the idle

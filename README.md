@@ -112,7 +112,7 @@ The project needs these tools, which the machine provides.
 | ngspice 45 with XSPICE and d_cosim | Every bench, with the sequencer co-simulated |
 | Icarus Verilog 13 | Compiles the sequencer for d_cosim |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn blocks, run by `signoff` |
-| Python 3.11 with pytest and gdstk | Layout scripts, command benches and their tests |
+| Python 3.11 with pytest, gdstk and numpy | Layout scripts, the receiver model, command benches and their tests |
 
 ## 3. Files
 
@@ -122,7 +122,8 @@ The repository is laid out as follows.
 |---|---|
 | `cells/` | One subcircuit a file: coils, balun, detector, filter, comparator, dac, bias, testmux, and `lufbal.spice` with the top level and its three parts |
 | `rtl/` | The trim sequencer |
-| `benches/` | ngspice decks and the command benches (trim search, loop gain, noise shares) |
+| `benches/` | ngspice decks and the command benches (trim search, loop gain, noise shares, the model's block runs) |
+| `model/` | The envelope-domain receiver model and its measurements |
 | `layout/` | gdstk scripts that draw the balun, DAC, detector, filter and comparator, and the finger merge of the filter's extraction |
 | `signoff/` | The receiver's sign-off configuration, the copy of the locked limits, the project cases, one configuration a drawn block, and `pending` |
 | `doc/` | Design review, design notes, crossings and carrier-trim tables, layout figures and their writers |
@@ -197,6 +198,7 @@ Every bench that clocks the comparator steps at most 10 ns (design note 38).
 | `offset` | deck, operating points | about 10 s a sample |
 | `noise` | deck, `.noise`, two runs | about 12 s |
 | `balun`, `match` | deck, AC | about 1 s a run |
+| `model` | command, block runs at three temperatures, then the model | 5.5 min at tt, from `signoff sim` beside a CI run |
 
 That CI run passed (exit 0) in 5672 s, about 95 minutes: the receiver's
 configuration gave OPEN on the pending rows alone, the project cases, the
