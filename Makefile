@@ -7,7 +7,7 @@ CONFIG   := signoff/lufbal.toml
 CORNER   ?= tt
 JOBS     ?= 2
 
-.PHONY: all setup rtl layout layout-figures receive bench test signoff clean
+.PHONY: all setup rtl layout layout-figures receive bench flow test signoff clean
 
 all: rtl
 
@@ -63,6 +63,13 @@ bench: rtl layout
 
 signoff: rtl layout
 	signoff run $(CONFIG)
+
+# ============================================================================
+# Flow
+# ============================================================================
+# The sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/sequencer_flow.py
 
 # ============================================================================
 # Tests

@@ -869,3 +869,33 @@ before the three receive runs (about 22 minutes each) and the project
 cases. The locked trim rows keep their samples and corners, so CI cannot
 reach 40 minutes on this machine with this bench. The CI run after these
 changes is in the README's bench times.
+
+45. Hold repair on the reset in the sequencer's flow
+----------------------------------------------------
+
+The first run of the OpenROAD flow stopped in clock tree synthesis. Its
+timing repair found 80 hold violations, the worst -312.8 ns at a NAND into
+which synthesis had folded RST_N and CLK to form the enable latch's gate,
+inserted 138 buffers and stopped at the buffer limit (RSZ-0060). RST_N and
+TEST had been constrained as ordinary inputs against CLK with a minimum
+delay of 0, so OpenSTA checked RST_N at that NAND as a clock-gating signal,
+against the falling edge half a period later. That check is false for an
+asynchronous reset. RST_N and TEST now carry a maximum delay of 125 ns to
+every register and gate, ignoring clock latency, and no hold check, and
+DOUT is timed against the falling edge on which the comparator's register
+changes it. The flow then finds no hold violation to repair.
+
+46. Logic current of the sequencer's clock tree
+-----------------------------------------------
+
+The first routed run gave 6.90 uW at tt in the flow's power report, 3.83 uA
+at 1.8 V, with the gated clock at full activity. A separate OpenROAD session
+on the same layout with the gated clock stopped, as it is while receiving,
+gave 1.22 uW (0.68 uA), of which the clock network drew 0.96 uW. The tree
+builder had used clkbuf_16 cells, eight of them for 39 registers and three
+of those ahead of the gate, where they toggle at 1.6 MHz whether a trim runs
+or not. With the transistors' 10.323 uA only 0.68 uA is left under the 11
+uA limit. The tree is now built from clkbuf_2 cells, and the flow's final
+report takes the gated clock as stopped (`-density 0`, because `-activity
+0` stops OpenSTA with a domain error). The logic estimate is 0.2689 uA while
+receiving, and about 2.7 uA during a trim.

@@ -96,6 +96,7 @@ Two commands do all set-up on a fresh machine of this project's kind.
 | `make test` | Installs the Python packages and compiles the sequencer, then runs the tests of the project's own measurements and scripts |
 
 `make bench BENCH=NAME CORNER=slow_cold` runs any bench at one corner,
+`make flow` takes the sequencer through the OpenROAD flow (section 6),
 `make layout` draws the five core blocks into `build/gds/`, `make signoff`
 runs the whole sign-off of the receiver, and `make crossings` runs the short
 benches at the crossings of the specification's ranges, outside CI. `make
@@ -111,6 +112,7 @@ The project needs these tools, which the machine provides.
 | `signoff` | The sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | Every bench, with the sequencer co-simulated |
 | Icarus Verilog 13 | Compiles the sequencer for d_cosim |
+| OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout | The sequencer's flow on sky130hd, under `$FLOW_HOME` |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn blocks, run by `signoff` |
 | Python 3.11 with pytest and gdstk | Layout scripts, command benches and their tests |
 
@@ -122,6 +124,7 @@ The repository is laid out as follows.
 |---|---|
 | `cells/` | One subcircuit a file: coils, balun, detector, filter, comparator, dac, bias, testmux, and `lufbal.spice` with the top level and its three parts |
 | `rtl/` | The trim sequencer |
+| `flow/` | The sequencer's OpenROAD flow script, its settings, constraints and report scripts |
 | `benches/` | ngspice decks and the command benches (trim search, loop gain, noise shares) |
 | `layout/` | gdstk scripts that draw the balun, DAC, detector, filter and comparator, and the finger merge of the filter's extraction |
 | `signoff/` | The receiver's sign-off configuration, the copy of the locked limits, the project cases, one configuration a drawn block, and `pending` |
@@ -172,7 +175,8 @@ current from a transient.
 | testmux | `cells/testmux.spice` | Transmission gates to the test pins | 0 |
 
 The sequencer's own current is not in the supply-current figure, which is
-taken from the transistors alone.
+taken from the transistors alone. The flow's estimate of it is added to that
+figure in a goal of the project's own (section 6).
 
 ## 5. Bench times
 
@@ -206,3 +210,56 @@ and it takes far longer. The trim's 60 samples, three cycles a bit, take
 most of it, then the three receive runs and the two filter-offset runs.
 `make carrier-trim` took 2.0 hours beside other simulations,
 and `make crossings` 55 minutes, on earlier designs.
+
+## 6. Sequencer flow
+
+The sequencer is taken through the stock OpenROAD-flow-scripts flow for
+sky130hd by `flow/sequencer_flow.py`, which is the `flow` bench of
+`signoff/lufbal.toml` and also runs as `make flow`. The script copies the
+RTL, `flow/config.mk`, the constraints `flow/sequencer.sdc` and two report
+scripts into a fresh run folder (the bench's own folder under signoff, or
+`build/flow`), runs the flow from Yosys synthesis to the routed layout and
+KLayout's DRC, and reads its figures from the flow's reports. A failed
+step, a missing report or a line that it cannot read fails the bench, and
+no figure is then printed. The settings are listed in the following table.
+
+| Setting | Value |
+|---|---|
+| Clock | CLK at 1.6 MHz (625 ns) |
+| Gated clock | Generated, combinational, on the output of the clock gate's AND cell |
+| Slow corner | ss, -40 C, 1.60 V |
+| Fast corner | ff, -40 C, 1.95 V |
+| Typical corner | tt, 25 C, 1.80 V, for the power estimate |
+| Derate | 5%, early and late, on cells and nets |
+| Hold margin of the repair | 0.1 ns |
+| Core | 35% utilisation, square, 2 um margin, placement density 0.6 |
+| Clock-tree buffers | clkbuf_2 |
+| Threads and seed | One thread, OR_SEED = 1 |
+
+DOUT is timed against the falling edge of CLK, on which the comparator's
+register changes it. RST_N and TEST are asynchronous to CLK, so they carry a
+maximum delay of 125 ns to every register and gate and no hold check
+(design note 45).
+
+The bench prints the figures below. The values are those of `signoff sim
+signoff/lufbal.toml flow --corner tt` on this branch's RTL, which took 8.2
+minutes on one thread of the 8-core machine while a CI run used the others.
+
+| Figure | Read from | Value |
+|---|---|---|
+| `flow.route_violations` | Last violation count of the detailed router, plus the nets of its antenna check and the flow's KLayout DRC count | 0 |
+| `flow.slack_slow_ns` | Worst setup or hold endpoint at the slow corner, from `report_checks` of that corner in the final report stage | 0.9938 ns |
+| `flow.slack_fast_ns` | The same at the fast corner | 0.3068 ns |
+| `flow.logic_current_ua` | The flow's `report_power` at the typical corner, divided by 1.8 V | 0.2689 uA |
+
+The logic current is an estimate at the clock's activity. It is OpenSTA's
+vectorless power with CLK toggling at 1.6 MHz and the inputs at the tool's
+default activity, in the receiving state. The gated clock is taken as
+stopped there, because it runs only during a trim. During a trim the same
+layout draws about 2.7 uA by the same estimate, from a separate OpenROAD
+session on the bench's results and not printed by the bench. A goal of the
+project's own, `receiver_current_ua`, bounds the transistors' supply current
+(`current.idd_ua`) plus this estimate at 11 uA. It is judged only in a whole
+sign-off run, which was not made on this branch. With the 10.323 uA of the
+last CI run the sum is 10.59 uA.
+
