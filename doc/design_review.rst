@@ -175,10 +175,11 @@ The findings and their status are listed in the table below.
    * - R
      - A 20-bit retrim counter on the ungated clock would draw about 0.8 uA.
      - serious
-     - Not built yet. A short prescaler into a gated slow counter, and the
-       flow's power estimate added to the transistors' current.
-     - the flow's power report, a goal on the sum
-     - open, see the pending list
+     - The flow's power estimate at tt is added to the transistors' supply
+       current in a goal of 11 uA. The retrim timer itself (a short
+       prescaler into a gated slow counter) is not on this branch yet.
+     - the flow bench's power report, goal receiver_current_ua
+     - open for the timer, see the pending list
    * - S
      - During each retrim DOUT shows the search's decisions, so the host
        wakes falsely.
