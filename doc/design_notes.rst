@@ -917,6 +917,19 @@ report takes the gated clock as stopped (`-density 0`, because `-activity
 0` stops OpenSTA with a domain error). The logic estimate is 0.2689 uA while
 receiving, and about 2.7 uA during a trim.
 
+47. Current goal of the receiver and the logic
+----------------------------------------------
+
+The CI run of 8278572 on a clean clone ended with exit 1 after 7128 s on
+one error alone: the goal that adds the logic's current estimate to the
+transistors' named the benches' figures (current.idd_ua and
+flow.logic_current_ua), while a goal adds the rows of the run. Every spec
+row that was built was met, and both planted faults were caught. The
+estimate now has a project row of its own, logic_current, at most 0.7 uA
+(what the plan's 10.3 uA analog total leaves under 11 uA), and the goal adds
+spec.supply_current and spec.logic_current. That change has been checked by
+`signoff validate` only, not yet by a whole run.
+
 50. Second pole of the model's filter
 -------------------------------------
 
