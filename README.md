@@ -26,7 +26,7 @@ project cases and the drawn blocks' own verdicts. They are written by
 
 <!-- results: written by doc/results.py from the last signoff run -->
 
-From `signoff run signoff/lufbal.toml` on 2026-12-26 15:47 UTC, at commit b43dbaa, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. The noise figures are `.noise` estimates, and the comparator's offset comes from operating points.
+From `signoff run signoff/lufbal.toml` on 2026-12-26 20:44 UTC, at commit 1ab892c, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. The noise figures are `.noise` estimates, and the comparator's offset comes from operating points.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ From `signoff run signoff/lufbal.toml` on 2026-12-26 15:47 UTC, at commit b43dba
 | Balun phase imbalance from 180 deg at 2.45 GHz, detector load, capacitor mismatch | at most 5 | 1.1185 | deg | fast_hot sample 12 | 0.00053529 | 1.1185 | met on the schematic | extracted core |
 | Input S11 at 2.45 GHz, 50 ohm source (extracted core once drawn) | at most -8 | -15.494 | dB | fast_hot | -20.047 | -15.494 | met on the schematic | extracted core |
 | Input S11 at 2.45 GHz, stretch goal | at most -12 | -15.494 | dB | fast_hot | -20.047 | -15.494 | met on the schematic (stretch) | extracted core |
-| Magnitude of trimmed threshold less idle level less 4 mV, at the comparator input (schematic) | at most 1.5 | 0.7656 | mV | fast_hot sample 17 | 0.0156 | 0.7656 | met on the schematic | extracted core |
+| Magnitude of trimmed threshold less idle level less 4 mV, at the comparator input (schematic) | at most 1.5 | 0.7656 | mV | slow_cold sample 4 | 0.0156 | 0.7656 | met on the schematic | extracted core |
 | Magnitude of sequencer code less swept best code | at most 1 | 1 | steps | tt sample 18 | 0 | 1 | met on the schematic | extracted core |
 | Noise at the comparator input, 1 kHz to 10 MHz, 85 C (.noise estimate) | at most 0.5 | 0.4594 | mV | fast_hot temp=85 | 0.41136 | 0.4594 | met on the schematic | extracted core |
 | Least phase margin over every feedback loop in the receiver | at least 45 | 69.42 | deg | fast_hot | 69.42 | 70.93 | met on the schematic | extracted core |
@@ -56,20 +56,20 @@ From `signoff run signoff/lufbal.toml` on 2026-12-26 15:47 UTC, at commit b43dba
 | Comparator's own decision noise: preamplifier output from the comparator's and DAC's devices, 1 kHz to 10 MHz, 85 C, referred to its input by its gain (.noise estimate) | at most 0.3 | 0.28116 | mV | fast_hot temp=85 | 0.27638 | 0.28116 | met on the schematic | extracted core |
 | Comparator input offset at code 128 with the tie on, from its copies' balance, sigma over 20 samples | at most 5 | 2.6202 | mV | tt, sigma of 20 samples | 2.6202 | 2.6202 | met on the schematic | extracted core |
 
-The project cases, from `signoff run signoff/cases.toml` on 2026-12-26 15:34 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
+The project cases, from `signoff run signoff/cases.toml` on 2026-12-26 19:59 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Project case: with the tie on, a 3 us burst at -32 dBm moves the filter output by less than half a DAC step, over the burst and 1 us after it | at most 0.5 | 0.3774 | mV | slow_cold | 0.3774 | 0.3774 | met on the schematic | extracted core |
 | Project case: burst rise at -32 dBm over 3 us with a detector offset held for +90 mV idle at the filter output | at least 8 | 8.9907 | mV | slow_cold side=1 | 8.9907 | 8.9907 | met on the schematic | extracted core |
 | Project case: burst rise at -32 dBm over 3 us with a detector offset held for -90 mV idle at the filter output | at least 8 | 9.0787 | mV | slow_cold side=-1 | 9.0787 | 9.0787 | met on the schematic | extracted core |
+| Project case: code of a power-up trim from a supply ramp less the TEST trim's code | at most 1 | 0 | steps | slow_cold | 0 | 0 | met on the schematic | extracted core |
+| Project case: with the tie on, a 3 us burst at -32 dBm moves the filter output by less than half a DAC step, over the burst and 1 us after it | at most 0.5 | 0.3774 | mV | slow_cold | 0.3774 | 0.3774 | met on the schematic | extracted core |
 | Project case: threshold error after a trim with plus 5 mV held at the filter input (about 100 mV at its output) | at most 1.5 | 0.4844 | mV | slow_cold | 0.0156 | 0.4844 | met on the schematic | extracted core |
 | Project case: threshold error after a trim with minus 5 mV held at the filter input | at most 1.5 | 0.4531 | mV | fast_hot | 0.0469 | 0.4531 | met on the schematic | extracted core |
 | Project case: threshold error at 1.62 V with the code trimmed at 1.8 V | at most 1.5 | 0.2344 | mV | fast_hot | 0.0469 | 0.2344 | met on the schematic | extracted core |
 | Project case: threshold error at 1.98 V with the code trimmed at 1.8 V | at most 1.5 | 0.7656 | mV | fast_hot | 0.0469 | 0.7656 | met on the schematic | extracted core |
 | Project case: threshold error at -40 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.0781 | mV | tt | 0.0781 | 0.0781 | met on the schematic | extracted core |
 | Project case: threshold error at 85 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.1094 | mV | tt | 0.1094 | 0.1094 | met on the schematic | extracted core |
-| Project case: code of a power-up trim from a supply ramp less the TEST trim's code | at most 1 | 0 | steps | slow_cold | 0 | 0 | met on the schematic | extracted core |
 
 Each drawn block has a sign-off of its own, with DRC, LVS, extraction and rows on the block alone. The verdicts of the same run are listed below.
 
@@ -176,33 +176,39 @@ taken from the transistors alone.
 
 ## 5. Bench times
 
-The times below are wall times from the CI run of commit b43dbaa on a clean
+The times below are wall times from the CI run of commit 1ab892c on a clean
 clone with an empty HOME, on this project's 8-core machine, with the
 receiver's configuration on five cores and the project cases and drawn
-blocks on three. They are longer than each run's CPU time. The decision and
-settling rows come from the comparator's and the DAC's own configurations.
-Every bench that clocks the comparator steps at most 10 ns (design note 38).
+blocks on three. Three helper sessions ran beside that run for about its
+first 40 minutes (Icarus, OpenROAD and single-thread ngspice runs), and a
+second CI run on another branch for its last 33 minutes, so the times are
+longer than the same runs alone. The decision and settling rows come from
+the comparator's and the DAC's own configurations. Every bench that clocks
+the comparator steps at most 10 ns (design note 38).
 
 | Bench | Form | Time |
 |---|---|---|
-| `receive` | deck with the co-simulated sequencer, KLU | 24 to 26 min a corner |
-| `trim` | command, one sample, KLU | 5.6 min median, 6.2 min at most |
-| `current` | deck with the co-simulated sequencer, KLU | 3.9 min |
-| `case_filter_offset` | deck, one burst a run, KLU | 37 to 38 min a run, two runs |
-| `case_tie` | deck, KLU | 17 min |
-| `case_power_up` | command, two trim runs | 21 min |
+| `receive` | deck with the co-simulated sequencer, KLU | 31 to 33 min a corner |
+| `trim` | command, one sample, KLU | 6.2 min median, 11.0 min at most |
+| `current` | deck with the co-simulated sequencer, KLU | 3.4 min |
+| `case_filter_offset` | deck, one burst a run, KLU | 35 min a run, two runs |
+| `case_power_up` | command, two trim runs | 29 min |
+| `case_tie` | deck, KLU | 21 min |
 | other trim cases | command, one run | 5 to 11 min |
-| `decide` | deck, 1 ns steps | 5 to 6 min a corner |
-| `dac_settle` | deck | about 6 min a corner |
-| `offset` | deck, operating points | about 10 s a sample |
-| `noise` | deck, `.noise`, two runs | about 12 s |
+| `startup` | deck | about 7 min a corner |
+| `decide` | deck, 1 ns steps | 6 to 8 min a corner |
+| `dac_settle` | deck | 10 to 11 min a corner |
+| `offset` | deck, operating points | about 30 s a sample |
+| `noise` | deck, `.noise`, two runs | about 30 s |
 | `balun`, `match` | deck, AC | about 1 s a run |
 
-That CI run passed (exit 0) in 5672 s, about 95 minutes: the receiver's
+That CI run passed (exit 0) in 6746 s, about 112 minutes: the receiver's
 configuration gave OPEN on the pending rows alone, the project cases, the
 balun, comparator, detector and filter PASS, and the DAC OPEN on its
-preamplifier-settling row. CI aims at 30 minutes and at most 40 on 8 cores,
+preamplifier-settling row. The run before it, of b43dbaa with nothing
+beside it, took 5672 s. CI aims at 30 minutes and at most 40 on 8 cores,
 and it takes far longer. The trim's 60 samples, three cycles a bit, take
 most of it, then the three receive runs and the two filter-offset runs.
-`make carrier-trim` took 2.0 hours beside other simulations,
-and `make crossings` 55 minutes, on earlier designs.
+Design note 39 gives the levers measured on one bench at one corner, and
+the trim's floor. `make carrier-trim` took 2.0 hours beside other
+simulations, and `make crossings` 55 minutes, on earlier designs.
