@@ -67,7 +67,7 @@ def toggle_code(decide, start, steps=24):
     raise SearchError(f"no toggle within {steps} codes of {start}")
 
 
-def threshold_offset(decide, low_mv=-4.0, high_mv=12.0, widest_mv=32.0, resolution_mv=0.05):
+def threshold_offset(decide, low_mv=TARGET_MV - 8.0, high_mv=TARGET_MV + 8.0, widest_mv=32.0, resolution_mv=0.05):
     """Offset, in mV, that brings the idle level up to the threshold.
 
     decide(offset_mv) gives 0 below the threshold and 1 above it. The first
