@@ -26,7 +26,7 @@ project cases and the drawn blocks' own verdicts. They are written by
 
 <!-- results: written by doc/results.py from the last signoff run -->
 
-From `signoff run signoff/lufbal.toml` on 2026-12-26 20:44 UTC, at commit 1ab892c, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. The noise figures are `.noise` estimates, and the comparator's offset comes from operating points.
+From `signoff run signoff/lufbal.toml` on 2026-12-27 01:51 UTC, at commit cc7ddb5, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. The noise figures are `.noise` estimates, and the comparator's offset comes from operating points.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -43,20 +43,25 @@ From `signoff run signoff/lufbal.toml` on 2026-12-26 20:44 UTC, at commit 1ab892
 | Noise at the comparator input, 1 kHz to 10 MHz, 85 C (.noise estimate) | at most 0.5 | 0.4594 | mV | fast_hot temp=85 | 0.41136 | 0.4594 | met on the schematic | extracted core |
 | Least phase margin over every feedback loop in the receiver | at least 45 | 69.42 | deg | fast_hot | 69.42 | 70.93 | met on the schematic | extracted core |
 | Supply ramp to every bias current within 10% of its final value | at most 50 | 19.975 | us | slow_cold | 9.45 | 19.975 | met on the schematic | extracted core |
-| 12-bit patterns recovered of 1000 at -32 dBm (model, this corner's block parameters) | at least 99 |  | % |  |  |  | not measured | model |
-| Least input power with 99% of patterns recovered (model), stretch goal | at most -35 |  | dBm |  |  |  | not measured (stretch) | model |
-| Model detector output at -32 dBm against transistors, magnitude | at most 15 |  | % |  |  |  | not measured | model |
+| 12-bit patterns recovered of 1000 at -32 dBm (model, this corner's block parameters) | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic | model |
+| Least input power with 99% of patterns recovered (model), stretch goal | at most -35 | -34.5 | dBm | fast_hot | -36 | -34.5 | missed on the schematic (stretch) | model |
+| Model detector output at -32 dBm against transistors, magnitude | at most 15 | 0.161 | % | tt | 0.03 | 0.161 | met on the schematic | model |
 | Self-checking sequencer bench failures against its reference model (Icarus) | at most 0 |  |  |  |  |  | not measured | RTL |
 | Unknown outputs after reset (Icarus) | at most 0 |  |  |  |  |  | not measured | RTL |
-| Routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured | flow |
-| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | flow |
-| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | flow |
+| Routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met | flow |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.9938 | ns | tt | 0.9938 | 0.9938 | met | flow |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.3068 | ns | tt | 0.3068 | 0.3068 | met | flow |
+| Project case: 12-bit patterns recovered of 1000 at -32 dBm on the worst threshold of 200 trims with noise (model) | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic | model |
+| Project case: largest threshold error of 200 trims with filter and comparator noise, less idle and 4 mV (model) | at most 1.5 | 1.069 | mV | fast_hot | 1.002 | 1.069 | met on the schematic | model |
+| Project case: patterns recovered at -32 dBm at -40 and 85 C with the code trimmed at 27 C, the lesser (model) | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic | model |
+| Project case: patterns recovered at -32 dBm at -40 and 85 C after a retrim there, the lesser (model) | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic | model |
+| Project row: the sequencer's supply current while receiving, the flow's estimate at tt | at most 0.7 | 0.2689 | uA | tt | 0.2689 | 0.2689 | met | flow |
 | Filter small-signal gain change over plus and minus 100 mV of output offset (schematic) | at most 15 | 9.2687 | % | slow_cold | 4.3994 | 9.2687 | met on the schematic | extracted core |
 | Filter pole shift over plus and minus 100 mV of output offset, either pole (schematic) | at most 15 | 0.43371 | % | fast_hot | 0.27804 | 0.43371 | met on the schematic | extracted core |
 | Comparator's own decision noise: preamplifier output from the comparator's and DAC's devices, 1 kHz to 10 MHz, 85 C, referred to its input by its gain (.noise estimate) | at most 0.3 | 0.28116 | mV | fast_hot temp=85 | 0.27638 | 0.28116 | met on the schematic | extracted core |
 | Comparator input offset at code 128 with the tie on, from its copies' balance, sigma over 20 samples | at most 5 | 2.6202 | mV | tt, sigma of 20 samples | 2.6202 | 2.6202 | met on the schematic | extracted core |
 
-The project cases, from `signoff run signoff/cases.toml` on 2026-12-26 19:59 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
+The project cases, from `signoff run signoff/cases.toml` on 2026-12-27 01:09 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -181,43 +186,46 @@ figure in a goal of the project's own (section 6).
 
 ## 5. Bench times
 
-The times below are wall times from the CI run of commit 1ab892c on a clean
+The times below are wall times from the CI run of commit cc7ddb5 on a clean
 clone with an empty HOME, on this project's 8-core machine, with the
 receiver's configuration on five cores and the project cases and drawn
-blocks on three. Three helper sessions ran beside that run for about its
-first 40 minutes (Icarus, OpenROAD and single-thread ngspice runs), and a
-second CI run on another branch for its last 33 minutes, so the times are
-longer than the same runs alone. The decision and settling rows come from
-the comparator's and the DAC's own configurations. Every bench that clocks
-the comparator steps at most 10 ns (design note 38).
+blocks on three. Single-thread ngspice, Icarus and OpenROAD runs of other
+branches ran beside it for most of its time, two helper sessions for about
+its first 90 minutes, and a second CI run on another branch for its last 16
+minutes, so the times are longer than the same runs alone. The decision
+and settling rows come from the comparator's and the DAC's own
+configurations. Every bench that clocks the comparator steps at most 10 ns
+(design note 38).
 
 | Bench | Form | Time |
 |---|---|---|
-| `receive` | deck with the co-simulated sequencer, KLU | 31 to 33 min a corner |
-| `trim` | command, one sample, KLU | 6.2 min median, 11.0 min at most |
-| `current` | deck with the co-simulated sequencer, KLU | 3.4 min |
-| `case_filter_offset` | deck, one burst a run, KLU | 35 min a run, two runs |
-| `case_power_up` | command, two trim runs | 29 min |
-| `case_tie` | deck, KLU | 21 min |
-| other trim cases | command, one run | 5 to 11 min |
-| `startup` | deck | about 7 min a corner |
-| `decide` | deck, 1 ns steps | 6 to 8 min a corner |
-| `dac_settle` | deck | 10 to 11 min a corner |
+| `receive` | deck with the co-simulated sequencer, KLU | 38 to 39 min a corner |
+| `trim` | command, one sample, KLU | 6.3 min median, 9.8 min at most |
+| `current` | deck with the co-simulated sequencer, KLU | 4.6 min |
+| `case_filter_offset` | deck, one burst a run, KLU | 41 min a run, two runs |
+| `case_power_up` | command, two trim runs | 34 min |
+| `case_tie` | deck, KLU | 22 min |
+| other trim cases | command, one run | 6 to 12 min |
+| `startup` | deck | about 4 min a corner |
+| `decide` | deck, 1 ns steps | 6 to 7 min a corner |
+| `dac_settle` | deck | about 7 min a corner |
 | `offset` | deck, operating points | about 30 s a sample |
-| `noise` | deck, `.noise`, two runs | about 30 s |
+| `noise` | deck, `.noise`, two runs | about 15 s |
 | `balun`, `match` | deck, AC | about 1 s a run |
-| `model` | command, block runs at three temperatures, then the model | 5.5 min at tt, from `signoff sim` beside a CI run |
+| `model` | command, block runs at three temperatures, then the model | 5.2 min a corner |
+| `flow` | command, the stock OpenROAD flow on one thread | 9.0 min |
 
-That CI run passed (exit 0) in 6746 s, about 112 minutes: the receiver's
-configuration gave OPEN on the pending rows alone, the project cases, the
-balun, comparator, detector and filter PASS, and the DAC OPEN on its
-preamplifier-settling row. The run before it, of b43dbaa with nothing
-beside it, took 5672 s. CI aims at 30 minutes and at most 40 on 8 cores,
-and it takes far longer. The trim's 60 samples, three cycles a bit, take
-most of it, then the three receive runs and the two filter-offset runs.
-Design note 39 gives the levers measured on one bench at one corner, and
-the trim's floor. `make carrier-trim` took 2.0 hours beside other
-simulations, and `make crossings` 55 minutes, on earlier designs.
+That CI run passed (exit 0) in 7157 s, about 119 minutes: the receiver's
+configuration gave OPEN on the pending rows alone, with its goal and both
+of its planted faults passed, the project cases, the balun, comparator,
+detector and filter PASS, and the DAC OPEN on its preamplifier-settling
+row. The run of b43dbaa with nothing beside it took 5672 s. CI aims at 30
+minutes and at most 40 on 8 cores, and it takes far longer. The trim's 60
+samples, three cycles a bit, take most of it, then the three receive runs
+and the two filter-offset runs. Design note 39 gives the levers measured on
+one bench at one corner, and the trim's floor. `make carrier-trim` took 2.0
+hours beside other simulations, and `make crossings` 55 minutes, on earlier
+designs.
 
 ## 6. Sequencer flow
 
@@ -249,9 +257,8 @@ register changes it. RST_N and TEST are asynchronous to CLK, so they carry a
 maximum delay of 125 ns to every register and gate and no hold check
 (design note 45).
 
-The bench prints the figures below. The values are those of `signoff sim
-signoff/lufbal.toml flow --corner tt` on this branch's RTL, which took 8.2
-minutes on one thread of the 8-core machine while a CI run used the others.
+The bench prints the figures below. The values are those of the CI run of
+cc7ddb5, in which the bench took 9.0 minutes on one thread.
 
 | Figure | Read from | Value |
 |---|---|---|
@@ -267,7 +274,6 @@ stopped there, because it runs only during a trim. During a trim the same
 layout draws about 2.7 uA by the same estimate, from a separate OpenROAD
 session on the bench's results and not printed by the bench. A goal of the
 project's own, `receiver_current_ua`, bounds the transistors' supply current
-(`current.idd_ua`) plus this estimate at 11 uA. It is judged only in a whole
-sign-off run, which was not made on this branch. With the 10.323 uA of the
-last CI run the sum is 10.59 uA.
+(`current.idd_ua`) plus this estimate at 11 uA. In the CI run of cc7ddb5
+the sum was 10.59 uA (10.323 and 0.2689 uA), and the goal passed.
 
