@@ -927,8 +927,8 @@ flow.logic_current_ua), while a goal adds the rows of the run. Every spec
 row that was built was met, and both planted faults were caught. The
 estimate now has a project row of its own, logic_current, at most 0.7 uA
 (what the plan's 10.3 uA analog total leaves under 11 uA), and the goal adds
-spec.supply_current and spec.logic_current. That change has been checked by
-`signoff validate` only, not yet by a whole run.
+spec.supply_current and spec.logic_current. In the CI run of cc7ddb5 the
+goal passed at 10.59 uA.
 
 50. Second pole of the model's filter
 -------------------------------------

@@ -177,9 +177,10 @@ The findings and their status are listed in the table below.
      - serious
      - The flow's power estimate at tt is added to the transistors' supply
        current in a goal of 11 uA. The retrim timer itself (a short
-       prescaler into a gated slow counter) is not on this branch yet.
+       prescaler into a gated slow counter) is not built yet.
      - the flow bench's power report, goal receiver_current_ua
-     - open for the timer, see the pending list
+     - goal met at 10.59 uA in the CI run of cc7ddb5; open for the timer,
+       see the pending list
    * - S
      - During each retrim DOUT shows the search's decisions, so the host
        wakes falsely.
