@@ -1,14 +1,19 @@
 # Lufbal
 
 Lufbal is a 2.45 GHz on-off-keying wake-up receiver IP for SKY130. It
-recovers a 200 kb/s wake pattern at -32 dBm from a single-ended 50 ohm input
-within 11 uA from 1.62 to 1.98 V, over -40 to 85 C, so that a sensor node's
-main radio can stay off between events. An on-chip lumped-element Marchand
-balun drives a cross-coupled subthreshold NMOS envelope detector, whose
-output is filtered and amplified by a two-stage low-pass of subthreshold
-transconductors with resistor loads, and decided by a clocked comparator
-against a trimmed threshold. A SystemVerilog sequencer
-trims that threshold to 4 mV above the idle level at power-up and at sort.
+recovers a 200 kb/s wake pattern at -32 dBm from a single-ended 50 ohm input,
+from 1.62 to 1.98 V and -40 to 85 C, so that a sensor node's main radio can
+stay off between events. It draws at most 11 uA at 1.8 V and 27 C on typical
+transistors, and more at 85 C, because its bias currents rise with
+temperature. An on-chip lumped-element Marchand balun drives a
+cross-coupled subthreshold NMOS envelope detector, whose output is filtered
+and amplified by a two-stage low-pass of subthreshold transconductors with
+resistor loads, and decided by a clocked comparator against a trimmed
+threshold. A SystemVerilog sequencer trims that threshold to 4 mV above the
+idle level at power-up and at sort. The code is held until the next trim,
+and over mismatch some parts trimmed at 27 C missed the 1.5 mV threshold
+error at -40 and 85 C, and one trimmed at 1.8 V missed it at 1.98 V, as
+listed in `signoff/pending`.
 
 ```
              coils (Q = 10 model, off the core)
