@@ -880,12 +880,13 @@ mV in place of 0.5 mV. That copy took 3.5 minutes against 7.3, and the
 corrected offset moved from 5.09956 to 5.09955 mV, with the same idle level
 and rise.
 
-The trim's floor stays. At 260 s a sample beside other runs, the 60
-samples alone are about 260 CPU-minutes, over 32 minutes on 8 cores,
-before the three receive runs (about 22 minutes each) and the project
-cases. The locked trim rows keep their samples and corners, so CI cannot
-reach 40 minutes on this machine with this bench. The CI run after these
-changes is in the README's bench times.
+At 260 s a sample beside other runs, the 60 samples were about 260
+CPU-minutes, over 32 minutes on 8 cores before the three receive runs
+(about 22 minutes each) and the project cases, so CI could not reach 40
+minutes in the runs of that time. The CI run of bc0dbb4, with the same
+netlists and no other simulation beside it, took 0.86 to 1.36 minutes a
+trim sample and 1246 s in all, within the 30 minutes aimed at; its bench
+times are in the README's section on bench times.
 
 45. Hold repair on the reset in the sequencer's flow
 ----------------------------------------------------

@@ -31,7 +31,7 @@ project cases and the drawn blocks' own verdicts. They are written by
 
 <!-- results: written by doc/results.py from the last signoff run -->
 
-From `signoff run signoff/lufbal.toml` on 2026-12-27 01:51 UTC, at commit cc7ddb5, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. The noise figures are `.noise` estimates, and the comparator's offset comes from operating points.
+From `signoff run signoff/lufbal.toml` on 2026-12-27 13:09 UTC, at commit bc0dbb4, verdict OPEN. The balun, DAC, detector, filter and comparator are simulated from their extracted layouts, the filter's with its fingers merged back into the schematic's devices by `layout/merge.py`. The bias block and the test multiplexer are simulated from their schematics, which signoff's status column reports as 'on the schematic' for every row, and the coils are a model off the core. The Netlist column says what each figure comes from. The noise figures are `.noise` estimates, and the comparator's offset comes from operating points.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ From `signoff run signoff/lufbal.toml` on 2026-12-27 01:51 UTC, at commit cc7ddb
 | Comparator's own decision noise: preamplifier output from the comparator's and DAC's devices, 1 kHz to 10 MHz, 85 C, referred to its input by its gain (.noise estimate) | at most 0.3 | 0.28116 | mV | fast_hot temp=85 | 0.27638 | 0.28116 | met on the schematic | extracted core |
 | Comparator input offset at code 128 with the tie on, from its copies' balance, sigma over 20 samples | at most 5 | 2.6202 | mV | tt, sigma of 20 samples | 2.6202 | 2.6202 | met on the schematic | extracted core |
 
-The project cases, from `signoff run signoff/cases.toml` on 2026-12-27 01:09 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
+The project cases, from `signoff run signoff/cases.toml` on 2026-12-27 13:00 UTC, verdict PASS, use the same drawn blocks as the receiver. Their limits are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -76,10 +76,10 @@ The project cases, from `signoff run signoff/cases.toml` on 2026-12-27 01:09 UTC
 | Project case: with the tie on, a 3 us burst at -32 dBm moves the filter output by less than half a DAC step, over the burst and 1 us after it | at most 0.5 | 0.3774 | mV | slow_cold | 0.3774 | 0.3774 | met on the schematic | extracted core |
 | Project case: threshold error after a trim with plus 5 mV held at the filter input (about 100 mV at its output) | at most 1.5 | 0.4844 | mV | slow_cold | 0.0156 | 0.4844 | met on the schematic | extracted core |
 | Project case: threshold error after a trim with minus 5 mV held at the filter input | at most 1.5 | 0.4531 | mV | fast_hot | 0.0469 | 0.4531 | met on the schematic | extracted core |
-| Project case: threshold error at 1.62 V with the code trimmed at 1.8 V | at most 1.5 | 0.2344 | mV | fast_hot | 0.0469 | 0.2344 | met on the schematic | extracted core |
-| Project case: threshold error at 1.98 V with the code trimmed at 1.8 V | at most 1.5 | 0.7656 | mV | fast_hot | 0.0469 | 0.7656 | met on the schematic | extracted core |
-| Project case: threshold error at -40 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.0781 | mV | tt | 0.0781 | 0.0781 | met on the schematic | extracted core |
-| Project case: threshold error at 85 C with the code trimmed at 27 C, without a retrim | at most 1.5 | 0.1094 | mV | tt | 0.1094 | 0.1094 | met on the schematic | extracted core |
+| Project case: threshold error at 1.62 V with the code trimmed at 1.8 V, nominal sample | at most 1.5 | 0.2344 | mV | fast_hot | 0.0469 | 0.2344 | met on the schematic | extracted core |
+| Project case: threshold error at 1.98 V with the code trimmed at 1.8 V, nominal sample | at most 1.5 | 0.7656 | mV | fast_hot | 0.0469 | 0.7656 | met on the schematic | extracted core |
+| Project case: threshold error at -40 C with the code trimmed at 27 C, without a retrim, nominal sample | at most 1.5 | 0.0781 | mV | tt | 0.0781 | 0.0781 | met on the schematic | extracted core |
+| Project case: threshold error at 85 C with the code trimmed at 27 C, without a retrim, nominal sample | at most 1.5 | 0.1094 | mV | tt | 0.1094 | 0.1094 | met on the schematic | extracted core |
 
 Each drawn block has a sign-off of its own, with DRC, LVS, extraction and rows on the block alone. The verdicts of the same run are listed below.
 
@@ -191,46 +191,42 @@ figure in a goal of the project's own (section 6).
 
 ## 5. Bench times
 
-The times below are wall times from the CI run of commit cc7ddb5 on a clean
+The times below are wall times from the CI run of commit bc0dbb4 on a clean
 clone with an empty HOME, on this project's 8-core machine, with the
 receiver's configuration on five cores and the project cases and drawn
-blocks on three. Single-thread ngspice, Icarus and OpenROAD runs of other
-branches ran beside it for most of its time, two helper sessions for about
-its first 90 minutes, and a second CI run on another branch for its last 16
-minutes, so the times are longer than the same runs alone. The decision
-and settling rows come from the comparator's and the DAC's own
-configurations. Every bench that clocks the comparator steps at most 10 ns
-(design note 38).
+blocks on three, and no other simulation beside it. The decision and
+settling rows come from the comparator's and the DAC's own configurations.
+Every bench that clocks the comparator steps at most 10 ns (design note 38).
 
 | Bench | Form | Time |
 |---|---|---|
-| `receive` | deck with the co-simulated sequencer, KLU | 38 to 39 min a corner |
-| `trim` | command, one sample, KLU | 6.3 min median, 9.8 min at most |
-| `current` | deck with the co-simulated sequencer, KLU | 4.6 min |
-| `case_filter_offset` | deck, one burst a run, KLU | 41 min a run, two runs |
-| `case_power_up` | command, two trim runs | 34 min |
-| `case_tie` | deck, KLU | 22 min |
-| other trim cases | command, one run | 6 to 12 min |
-| `startup` | deck | about 4 min a corner |
-| `decide` | deck, 1 ns steps | 6 to 7 min a corner |
-| `dac_settle` | deck | about 7 min a corner |
-| `offset` | deck, operating points | about 30 s a sample |
-| `noise` | deck, `.noise`, two runs | about 15 s |
-| `balun`, `match` | deck, AC | about 1 s a run |
-| `model` | command, block runs at three temperatures, then the model | 5.2 min a corner |
-| `flow` | command, the stock OpenROAD flow on one thread | 9.0 min |
+| `receive` | deck with the co-simulated sequencer, KLU | 5.6 to 5.8 min a corner |
+| `trim` | command, one sample, KLU | 1.0 min median, 1.4 min at most |
+| `current` | deck with the co-simulated sequencer, KLU | 46 s |
+| `case_filter_offset` | deck, one burst a run, KLU | 5.5 min a run, two runs |
+| `case_power_up` | command, two trim runs | 4.6 min |
+| `case_tie` | deck, KLU | 3.5 min |
+| other trim cases | command, one run | 1.0 to 2.2 min |
+| `startup` | deck | about 40 s a corner |
+| `decide` | deck, 1 ns steps | about 1 min a corner |
+| `dac_settle` | deck | about 1.5 min a corner |
+| `offset` | deck, operating points | about 3 s a sample |
+| `noise` | deck, `.noise`, two runs | about 3 s |
+| `balun`, `match` | deck, AC | under 1 s a run |
+| `model` | command, block runs at three temperatures, then the model | 0.5 to 1.1 min a corner |
+| `flow` | command, the stock OpenROAD flow on one thread | 2.1 min |
 
-That CI run passed (exit 0) in 7157 s, about 119 minutes: the receiver's
-configuration gave OPEN on the pending rows alone, with its goal and both
-of its planted faults passed, the project cases, the balun, comparator,
-detector and filter PASS, and the DAC OPEN on its preamplifier-settling
-row. The run of b43dbaa with nothing beside it took 5672 s. CI aims at 30
-minutes and at most 40 on 8 cores, and it takes far longer. The trim's 60
-samples, three cycles a bit, take most of it, then the three receive runs
-and the two filter-offset runs. Design note 39 gives the levers measured on
-one bench at one corner, and the trim's floor. `make carrier-trim` took 2.0
-hours beside other simulations, and `make crossings` 55 minutes, on earlier
-designs.
+That CI run passed (exit 0) in 1246 s, about 21 minutes, within the 30
+minutes that CI aims at: the receiver's configuration gave OPEN on the
+pending rows alone, with its goal and both of its planted faults passed, the
+project cases, the balun, comparator, detector and filter PASS, and the DAC
+OPEN on its preamplifier-settling row. Its netlists were those of the run of
+cc7ddb5, which gave the same figures in 7157 s with other runs beside it;
+the benches above ran four to ten times faster than in that run. The trim's
+60 samples, three cycles a bit, take most of the CPU time, then the three
+receive runs and the two filter-offset runs (design note 39). `make
+carrier-trim` took 2.0 hours beside other simulations, and `make crossings`
+55 minutes, on earlier designs.
 
 ## 6. Sequencer flow
 
@@ -263,7 +259,7 @@ maximum delay of 125 ns to every register and gate and no hold check
 (design note 45).
 
 The bench prints the figures below. The values are those of the CI run of
-cc7ddb5, in which the bench took 9.0 minutes on one thread.
+bc0dbb4, in which the bench took 2.1 minutes on one thread.
 
 | Figure | Read from | Value |
 |---|---|---|
@@ -279,6 +275,6 @@ stopped there, because it runs only during a trim. During a trim the same
 layout draws about 2.7 uA by the same estimate, from a separate OpenROAD
 session on the bench's results and not printed by the bench. A goal of the
 project's own, `receiver_current_ua`, bounds the transistors' supply current
-(`current.idd_ua`) plus this estimate at 11 uA. In the CI run of cc7ddb5
+(`current.idd_ua`) plus this estimate at 11 uA. In the CI run of bc0dbb4
 the sum was 10.59 uA (10.323 and 0.2689 uA), and the goal passed.
 
